@@ -175,6 +175,16 @@ for {set row 0} {$row <= 3} {incr row} {
     }
 }
 
+# Substrate tap under the riser, tied to the shield net
+set tap_y [expr {$row_y(-1) - $plate_edge - 1.0}]
+draw psd [expr {$riser_x - 0.4}] [expr {$tap_y - 1.7}] [expr {$riser_x + 0.4}] [expr {$tap_y + 1.7}]
+draw psc [expr {$riser_x - 0.085}] [expr {$tap_y - 1.4}] [expr {$riser_x + 0.085}] [expr {$tap_y + 1.4}]
+draw li [expr {$riser_x - 0.3}] [expr {$tap_y - 1.5}] [expr {$riser_x + 0.3}] [expr {$tap_y + 1.5}]
+draw mcon [expr {$riser_x - 0.1}] [expr {$tap_y - 1.3}] [expr {$riser_x + 0.1}] [expr {$tap_y + 1.3}]
+draw via1 [expr {$riser_x - 0.3}] [expr {$tap_y - 1.3}] [expr {$riser_x + 0.3}] [expr {$tap_y + 1.3}]
+draw via2 [expr {$riser_x - 0.3}] [expr {$tap_y - 1.3}] [expr {$riser_x + 0.3}] [expr {$tap_y + 1.3}]
+draw m3 [expr {$riser_x - 0.6}] [expr {$tap_y - 1.5}] [expr {$riser_x + 0.6}] [expr {$channel_y(P0)}]
+
 # Ports
 pin SUMP m4 [expr {$riser_x - 0.3}] [expr {$channel_y(N) - 0.3}] [expr {$riser_x + 0.3}] [expr {$channel_y(N) + 0.3}]
 pin SUMN m4 [expr {$right_end - 0.6}] [expr {$channel_y(N) - $channel_half}] $right_end [expr {$channel_y(N) + $channel_half}]
