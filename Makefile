@@ -1,0 +1,58 @@
+# reigm and the pipeline stage: netlists, layouts and sign-off
+
+PDK ?= sky130A
+export PDK
+PYTHON ?= python3
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+XSCHEM = xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set lvs_netlist 1'
+
+CELLS = mdac_caps ref_ladder
+NETLISTS = $(CELLS:%=build/netlist/%.spice)
+LAYOUTS = $(CELLS:%=build/gds/%.gds)
+EXTRACTED = $(CELLS:%=build/extracted/%.spice)
+
+.PHONY: all setup netlists layouts extracted signoff test unit clean
+
+all: signoff
+
+setup: build/setup.stamp
+
+build/setup.stamp: pyproject.toml
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
+	@command -v signoff >/dev/null || { echo "signoff is not installed"; exit 1; }
+	$(PYTHON) -m pip install --quiet -e ".[test]"
+	mkdir -p "$(HOME)/.xschem" build
+	touch $@
+
+netlists: $(NETLISTS)
+
+build/netlist/%.spice: xschem/%.sch xschem/xschemrc | setup
+	mkdir -p build/netlist
+	$(XSCHEM) -o build/netlist -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit for $*"; exit 1; }
+
+layouts: $(LAYOUTS)
+
+build/gds/%.gds: layout/%.tcl layout/common.tcl
+	mkdir -p build/gds build/layout
+	rm -f $@
+	$(MAGIC) $< > build/layout/$*.log 2>&1 < /dev/null
+	@test -s $@ || { echo "Magic wrote no GDS for $*; see build/layout/$*.log"; exit 1; }
+
+extracted: $(EXTRACTED)
+
+build/extracted/%.spice: build/gds/%.gds build/netlist/%.spice signoff/stage.toml
+	signoff extract signoff/stage.toml $*
+
+# The verdict is the last line of the run. Pending rows are printed either way.
+signoff: netlists layouts
+	signoff run signoff/stage.toml; status=$$?; \
+	echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+unit: setup extracted
+	$(PYTHON) -m pytest -q
+
+test: unit signoff
+
+clean:
+	rm -rf build

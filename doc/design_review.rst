@@ -1,0 +1,215 @@
+Design review
+=============
+
+The design review looked at the plan of the 3-bit modified flash pipeline
+stage (1 MS/s, under 40 uA, SKY130 thick-oxide devices) and of reigm, the
+gm/ID tool that sizes its OTA and comparator. It took place before any design
+work and worked against the requirements and the specification only. Each
+finding was shown with a failing case, by hand calculation or by a small
+ngspice run of one or two devices on the kit's models, and the plan was then
+fixed as stated in the design review of the plan. No limit of the
+specification was changed.
+
+So far we have built only the MDAC capacitor array (cell mdac_caps, with the
+bench mdac_gain, which checks the flip-around gain of each side with an ideal
+amplifier on the extracted array, 8 within 0.5% at every corner) and the
+reference ladder (cell ref_ladder, with the bench ladder_taps). The OTA, the
+comparator, the stage, the stage benches and the reigm tables and sizing do
+not exist yet, so most rows below name a test that is not built yet.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 12 30 15
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - R1
+     - A preamplifier that adds an input pair and a tap pair has both pairs
+       fully steered at D's threshold (0.75 V differential each). Its gain
+       there is 1e-6 of the gain at zero, and 1% of tail mismatch moves D's
+       trip point from 0.75 V to 0.27 V or stops it tripping.
+     - blocks the cmp_offset rows and the code
+     - Every comparator samples INP and INN on its own capacitors at P1E
+       together with the MDAC, then moves its plates to the taps that A
+       selects. One pair then works around zero at every threshold, and all
+       four comparators are the same cell.
+     - cmp_offset at references 0 and 0.75 V, stage_ramp transitions,
+       stage_residue codes; not built yet
+   * - R2
+     - At 0.375 uA per input device gm is 7.1 uS, a preamplifier gain of 3.2
+       into 450 kOhm instead of 5 to 10. With 30 samples and a true sigma of
+       10 mV, 46% of seeds measure a 3 sigma above 30 mV.
+     - blocks the cmp_offset rows
+     - Budget of 7 mV random sigma and 5 mV systematic offset. The
+       preamplifier has a gain of 6 or more and a time constant of 7 ns or
+       less at about 1.8 uA each. The current budget was redone (34.7 uA).
+     - cmp_offset rows and the reigm comparator predictions against that
+       bench; not built yet
+   * - R3
+     - A diode-connected VBREF replica runs near 1 V VDS while the sense
+       device sits at 0.28 V. The SC CMFB passes the gate difference to the
+       output one to one (36 mV at tt, 44 mV at ss and -40 C, 96 mV there
+       with VCMI 0.1 V low).
+     - blocks output_cm
+     - VBREF is made by a replica half circuit, so its sense device sees the
+       real tail VDS.
+     - stage_op ocm_v at every corner and at the crossings; not built yet
+   * - R4
+     - The input device needs a VGS of 0.95 to 1.08 V, not 0.9 V. A fixed
+       VCMI of 1.25 V leaves 0.17 V on the tail at ss and -40 C, and the
+       fixed part of the tail loses 20% of its current.
+     - blocks output_cm at a crossing and cuts headroom
+     - VCMI comes from a replica input device stacked on a replica tail held
+       at 0.3 V, so it follows the input VGS.
+     - stage_op at the crossings and the tail VDS printed by ota_ac; not
+       built yet
+   * - R5
+     - The gain prediction used gm/gds alone. At the cascode VSB of 0.3 to
+       0.7 V gmb is 0.28 gm, and the half-circuit gain came out 42,000
+       against 54,000 simulated (22% low).
+     - breaks the 15% agreement
+     - The tables store gmb_w, and each cascode uses (gm + gmb)/gds + 1.
+     - unit test against a two-device .op and the agreement test; not built
+       yet
+   * - R6
+     - A fault that swaps the VDS and VSB axes turns every VSB = 0 request
+       into VDS = 0, which is below the grid. Sizing stops with a range error
+       before any comparison, and a crash does not count as a catch.
+     - breaks the planted fault
+     - The patch reads the wrong axis while every request stays inside the
+       grid, and the says text of the fault matches only the tolerance
+       report.
+     - the wrong-axis [[fault]] entry with the agreement test as its
+       command; not built yet
+   * - R7
+     - A lookup of gm/ID 16 at ss and 85 C returns 0.18 uA/um, but the bias
+       holds 0.50 uA/um, where gm/ID is 13.8. gm1 came out 16% and the gain
+       about 4 dB optimistic, and designs near gm/ID 18 failed at the ss
+       peak.
+     - hides lost margin and breaks sizing over the case set
+     - The tables are swept at the corner temperatures (tt 27 C, ss 85 C,
+       ff -40 C). Other corners are looked up at the fixed current density,
+       not at the same gm/ID.
+     - agreement test at ss and ff for the stage's OTA and a unit test of
+       the current-density lookup; not built yet
+   * - R8
+     - The cascode multiplies the output resistance of the input device by
+       about 320. With the input pair at L = 0.5 um the OTA still has about
+       72 dB (71 dB at ss and 85 C) by hand calculation, above the 60 dB row.
+     - the planted fault is not caught
+     - No fix, because catching it would mean weakening the OTA. The fault
+       entry is written with the OTA and its figures are measured. If it is
+       not caught it stands as a listed miss with those figures.
+     - the minimum-length [[fault]] entry and its listed figures; not built
+       yet
+   * - R9
+     - At 85 C with MIM capacitance 16% below nominal, Cu = 100 fF gives
+       1.07 mV rms of output noise against the 1.0 mV row.
+     - breaks the noise stretch row at a crossing
+     - Cu = 125 fF (about 0.96 mV there), for about 3% more gm1 because the
+       load dominates CL,eff. The built mdac_caps array uses half units of
+       62.5 fF.
+     - stage_noise and the crossings run; not built yet
+   * - R10
+     - Six benches at three corners plus 30 Monte Carlo samples at 2 minutes
+       each are 96 CPU minutes, about 77 minutes of CI against the 60 minute
+       limit.
+     - breaks the CI time limit
+     - Caps that add up with every run serial: 45 s per corner run, 15 s per
+       mismatch sample (bisection in one ngspice process), 46 minutes in
+       all.
+     - the measured times of a clean .ci/run and of each bench, given in
+       each closing note
+   * - R11
+     - A stage that drives a copy of itself sees 1 pF plus 160 fF per side,
+       not 500 fF. With live-input comparators the next stage would also
+       judge a residue that is already reset.
+     - minor for this release
+     - The comparators now hold their own sample (R1), which removes the
+       timing fault. Later stages of a cascade are scaled down.
+     - the cascade bench of the next release; not built yet
+
+Second review
+-------------
+
+The five cases below were found later by reading the plan and the
+specification. Nothing was simulated for them. None of the parts involved is
+built yet, so the fix column gives the rule that the part will follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 12 30 15
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - S1
+     - The bias, VCMI and VBREF branches share 3.5 uA, so the replica half
+       circuit gets about 1 uA, a seventh of the OTA's 7.2 uA half. Scaled
+       from 10 um2 PMOS loads at gm/ID 8, the replica load is 1.4 um2, with
+       a threshold sigma of 17/sqrt(1.4) = 14 mV, or 11% of its current. The
+       sense device (gm/ID 7, half the tail) needs about 33 mV of gate shift
+       per sigma, which reaches the output one to one, so 3 sigma is about
+       100 mV against 50 mV. Only cmp_offset runs with mismatch and stage_op
+       is nominal, so no bench sees this.
+     - blocks output_cm, unseen
+     - The output common mode gets a mismatch budget, and the replica, the
+       loads and the sense device are sized from it.
+     - fixed-seed Monte Carlo of the OTA with its VBREF replica, held to
+       1.60 to 1.70 V; not built yet; listed in signoff/pending
+   * - S2
+     - The ladder current leaves REFP and returns into REFN, so a bench that
+       adds the signed average currents of the five sources counts +5 and
+       -5 uA as zero. With VDD at 35 uA, IBIAS at 1 uA and a 5 uA ladder the
+       stage draws 41 uA, but the bench reads 36 uA. Part of the MDAC
+       reference charge cancels in the same way.
+     - hides a break of supply_current
+     - supply_ua is the sum of the average currents that each source
+       delivers into the stage. A source that receives current counts as
+       zero and is never subtracted.
+     - stage_op supply_ua; not built yet; listed in signoff/pending
+   * - S3
+     - ocm_v is averaged over whole periods. The outputs are shorted for
+       540 ns of every 1000 ns and the CMFB refresh capacitors connect only
+       in P2, so 1.65 V in reset and 1.73 V in P2 average to about 1.69 V
+       and pass, although the sampled residue is 80 mV off.
+     - hides a break of output_cm
+     - Only the supply current is averaged. ocm_v is (OUTP + OUTN)/2 just
+       before P2 ends in each settled conversion, and the bench reports the
+       value furthest from 1.65 V.
+     - stage_op ocm_v; not built yet; listed in signoff/pending
+   * - S4
+     - A's plates move at 495 ns and LA comes at 505 ns, against a
+       preamplifier time constant of up to 7 ns. At the fast corner the
+       delays shrink to about two thirds, leaving A 6.7 ns, and the gain of
+       6 reaches only 3.7. The latch then adds 29/3.7 = 7.9 mV and the 4 um2
+       pair 5.8 mV, a sigma of 9.8 mV and a 3 sigma of about 29 mV before
+       the 5 mV systematic offset, capacitor mismatch and charge injection.
+       cmp_offset runs without the stage's clock generator, so it misses
+       this.
+     - blocks the cmp_offset rows
+     - The shortest plate-to-LA delay is set from the settling of the
+       preamplifier at the fast corner.
+     - cmp_offset with the stage's shortest extracted delay at each corner,
+       separately for A and for B, C and D; not built yet; listed in
+       signoff/pending
+   * - S5
+     - Settling is checked on one conversion, which can be the easier of two
+       residue steps. When Cf flips it brings its sampled input to the
+       output, which first jumps by about +0.15 V. Just below Vin = +1 V the
+       residue is +1 V and 0.85 V is left to settle. Just above +0.75 V the
+       residue is -1 V and 1.15 V is left, 1.35 times more before slewing.
+       The bench can then read 0.16% and pass while the stage has 0.22%.
+     - hides a break of settling
+     - The conversions just inside both edges of the outermost codes are
+       repeated with a long P2, including Vin just above +0.75 V and just
+       below -0.75 V, and the signed error of largest magnitude is reported.
+     - stage_residue settle_pct; not built yet; listed in signoff/pending

@@ -1,0 +1,54 @@
+# reigm
+
+reigm is a gm/ID sizing tool for micropower switched-capacitor blocks on the SKY130 thick-oxide devices (nfet_g5v0d10v5 and pfet_g5v0d10v5 at 3.3 V). We prove it on one real circuit, the 3-bit stage of the modified flash pipeline ADC paper, scaled down to 1 MS/s and under 40 uA. The stage samples a differential input, resolves a 3-bit code with four comparators and amplifies the residue by 8 with a flip-around MDAC on MIM capacitors.
+
+The tool sizes the OTA and the comparator. Everything else in the stage is drawn around them as xschem schematics and Magic Tcl layout generators, and the stage is signed off after extraction at the corners of the specification.
+
+## Getting started
+
+On a fresh machine with the tools below, two commands do all the set-up:
+
+| command | what it does |
+|---|---|
+| `make` | installs the Python package, builds every netlist and layout from source and runs `signoff run signoff/stage.toml` |
+| `make test` | the same, after the unit tests |
+
+CI runs `.ci/run`, which installs what is missing and then calls `make test`.
+
+## Tools
+
+| tool | use |
+|---|---|
+| SKY130 PDK (`PDK_ROOT`, sky130A) | models, xschem symbols, Magic technology and device generators |
+| xschem 3.4 | schematics and symbols, netlisted with the kit's xschemrc |
+| ngspice 45 | simulation with libs.tech/combined/sky130.lib.spice |
+| Magic 8.3 and Netgen | layout generators, extraction and LVS (inside `signoff`) |
+| `signoff` | the sign-off command of this machine |
+| Python 3.11 with numpy, scipy, pandas, matplotlib, pytest, jinja2 and spicelib | reigm and the tests, from PyPI |
+
+Every package named in the requirements is served by PyPI, so none was replaced.
+
+## Sign-off
+
+`signoff run signoff/stage.toml` runs DRC, LVS and extraction of every cell, the benches on the extracted netlists at the corners of the specification, and the planted faults. The last line of its output is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds every row of the specification and every part that is not built or not met yet. `make` prints that list after the run.
+
+The specification (signoff/stage.limits.toml) is a locked copy, and signoff compares it with the lock. The pending list began as a copy of the locked list; a row is dropped once its part is built and passes, and a row may gain words on how its part will be checked.
+
+## Layout
+
+| folder | contents |
+|---|---|
+| reigm/ | the Python package |
+| xschem/ | schematics and symbols of the cells |
+| layout/ | Magic Tcl generators, one per cell, and shared procedures |
+| benches/ | ngspice testbenches |
+| signoff/ | sign-off configuration, specification and pending list |
+| doc/ | design description and the design review table |
+| tests/ | unit tests, cases/ (written here), fixtures/ (taken from elsewhere), faults/ (deliberate test bug patches) |
+
+## Cells
+
+| cell | status |
+|---|---|
+| mdac_caps | MIM array of the MDAC, 32 half units of 62.5 fF in a 4 by 8 core with a dummy ring |
+| ref_ladder | res_xhigh_po ladder, eight segments between REFP and REFN with taps T1 to T7 |
