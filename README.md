@@ -48,7 +48,9 @@ The specification (signoff/stage.limits.toml) is a locked copy, and signoff comp
 
 ## Cells
 
-| cell | status |
-|---|---|
-| mdac_caps | MIM array of the MDAC, 32 half units of 62.5 fF in a 4 by 8 core with a dummy ring |
-| ref_ladder | res_xhigh_po ladder, eight segments between REFP and REFN with taps T1 to T7 |
+| cell | contents | description |
+|---|---|---|
+| mdac_caps | MIM array of the MDAC, 32 half units of 62.5 fF in a 4 by 8 core with a dummy ring | doc/mdac_caps.md |
+| ref_ladder | res_xhigh_po ladder, eight segments between REFP and REFN with taps T1 to T7 | doc/ref_ladder.md |
+
+The OTA, the comparator, the stage and the reigm tables and sizing are not built yet. signoff/pending lists them.
