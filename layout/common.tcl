@@ -25,9 +25,17 @@ proc start_cell {name} {
     drc off
     snap internal
     load $name -silent
-    select top cell
-    catch {delete}
     box 0um 0um 0um 0um
+}
+
+# Runs a kit device generator once and returns the cell it drew, so the
+# caller can place as many copies as it needs.
+proc device_cell {generator args} {
+    magic::gencell $generator device_probe {*}$args
+    set celldef [instance list celldef device_probe]
+    select cell device_probe
+    delete
+    return $celldef
 }
 
 proc finish_cell {name} {

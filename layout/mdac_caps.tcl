@@ -22,7 +22,7 @@ set top_plate_edge 2.525
 set plate_edge 2.92
 set plate_x 3.65
 set strip_x1 3.15
-set strip_x2 3.63
+set top_plate_right 1.795
 set bottom_tap_x 2.57
 
 # Rows 0 and 3 hold the P side, rows 1 and 2 the N side. Row 3 is row 0 turned
@@ -38,10 +38,7 @@ foreach side {P N} {
 start_cell mdac_caps
 
 # Units
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 unit_probe w $unit l $unit
-set unit_cell [instance list celldef unit_probe]
-select cell unit_probe
-delete
+set unit_cell [device_cell sky130::sky130_fd_pr__cap_mim_m3_1 w $unit l $unit]
 
 proc unit_origin {row column} {
     global pitch_x row_y
@@ -120,9 +117,9 @@ for {set row -1} {$row <= 4} {incr row} {
         if {$row >= 0 && $row <= 3 && $column >= 0 && $column <= 7} continue
         lassign [unit_origin $row $column] x y
         if {[turned $row]} {
-            draw m4 [expr {$x - $strip_x1 - 0.1}] [expr {$y - 0.5}] [expr {$x - 1.795 + 0.1}] [expr {$y + 0.5}]
+            draw m4 [expr {$x - $strip_x1 - 0.1}] [expr {$y - 0.5}] [expr {$x - $top_plate_right + 0.1}] [expr {$y + 0.5}]
         } else {
-            draw m4 [expr {$x + 1.795 - 0.1}] [expr {$y - 0.5}] [expr {$x + $strip_x1 + 0.1}] [expr {$y + 0.5}]
+            draw m4 [expr {$x + $top_plate_right - 0.1}] [expr {$y - 0.5}] [expr {$x + $strip_x1 + 0.1}] [expr {$y + 0.5}]
         }
         # bridge to the nearest shield
         switch $row {

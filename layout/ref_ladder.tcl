@@ -33,11 +33,8 @@ proc tap_x {tap} {
 start_cell ref_ladder
 
 # Resistors
-magic::gencell sky130::sky130_fd_pr__res_xhigh_po_1p41 ladder_probe \
-    w $width l $length nx $bars guard 1
-set ladder_cell [instance list celldef ladder_probe]
-select cell ladder_probe
-delete
+set ladder_cell [device_cell sky130::sky130_fd_pr__res_xhigh_po_1p41 \
+    w $width l $length nx $bars guard 1]
 place $ladder_cell ladder 0 0
 
 # Series links on metal1: odd taps join the top heads, even taps the bottom heads
