@@ -6,14 +6,20 @@ PYTHON ?= python3
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 XSCHEM = xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set lvs_netlist 1'
 
+JOBS ?= 2
+REIGM = $(PYTHON) -m reigm
+
 CELLS = mdac_caps ref_ladder
 NETLISTS = $(CELLS:%=build/netlist/%.spice)
 LAYOUTS = $(CELLS:%=build/gds/%.gds)
 EXTRACTED = $(CELLS:%=build/extracted/%.spice)
 
-.PHONY: all setup netlists layouts extracted signoff test unit clean
+TABLES = build/tables/sweep.stamp
+REIGM_SOURCES = $(wildcard reigm/*.py reigm/templates/*.j2)
 
-all: signoff
+.PHONY: all setup tables plots netlists layouts extracted signoff test unit clean
+
+all: tables signoff
 
 setup: build/setup.stamp
 
@@ -23,6 +29,17 @@ build/setup.stamp: pyproject.toml
 	$(PYTHON) -m pip install --quiet -e ".[test]"
 	mkdir -p "$(HOME)/.xschem" build
 	touch $@
+
+# device tables at tt, ss and ff with the Pelgrom coefficients
+tables: $(TABLES)
+
+$(TABLES): $(REIGM_SOURCES) | setup
+	$(REIGM) sweep --out build/tables --jobs $(JOBS)
+	touch $@
+
+# charts of the typical tables for doc/reigm.md
+plots: $(TABLES)
+	$(REIGM) plot --tables build/tables --out doc/figures
 
 netlists: $(NETLISTS)
 
@@ -49,7 +66,7 @@ signoff: netlists layouts
 	signoff run signoff/stage.toml; status=$$?; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
-unit: setup extracted
+unit: setup tables extracted
 	$(PYTHON) -m pytest -q
 
 test: unit signoff

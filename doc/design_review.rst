@@ -10,12 +10,13 @@ ngspice run of one or two devices on the kit's models, and the plan was then
 fixed as stated in the design review of the plan. No limit of the
 specification was changed.
 
-So far we have built only the MDAC capacitor array (cell mdac_caps, with the
-bench mdac_gain, which checks the flip-around gain of each side with an ideal
-amplifier on the extracted array, 8 within 0.5% at every corner) and the
-reference ladder (cell ref_ladder, with the bench ladder_taps). The OTA, the
-comparator, the stage, the stage benches and the reigm tables and sizing do
-not exist yet, so most rows below name a test that is not built yet.
+So far we have built the reigm device tables and lookups (doc/reigm.md),
+the MDAC capacitor array (cell mdac_caps, with the bench mdac_gain, which
+checks the flip-around gain of each side with an ideal amplifier on the
+extracted array, 8 within 0.5% at every corner) and the reference ladder
+(cell ref_ladder, with the bench ladder_taps). The OTA, the comparator, the
+stage, the stage benches and the reigm sizing do not exist yet, so most rows
+below name a test that is not built yet.
 
 Findings
 --------
@@ -75,8 +76,9 @@ Findings
        against 54,000 simulated (22% low).
      - breaks the 15% agreement
      - The tables store gmb_w, and each cascode uses (gm + gmb)/gds + 1.
-     - unit test against a two-device .op and the agreement test; not built
-       yet
+     - test_cascode_resistance_needs_gmb, a two-device .op: the output
+       resistance with gmb is 0.2% off ngspice and without it 23.7% low.
+       The agreement test is not built yet.
    * - R6
      - A fault that swaps the VDS and VSB axes turns every VSB = 0 request
        into VDS = 0, which is below the grid. Sizing stops with a range error
@@ -96,8 +98,10 @@ Findings
      - The tables are swept at the corner temperatures (tt 27 C, ss 85 C,
        ff -40 C). Other corners are looked up at the fixed current density,
        not at the same gm/ID.
-     - agreement test at ss and ff for the stage's OTA and a unit test of
-       the current-density lookup; not built yet
+     - test_slow_corner_at_the_typical_current_density: gm/ID 16 at tt is
+       0.374 uA/um, which gives gm/ID 13.5 at ss and 85 C, within 5% of a
+       direct run there, and a gm/ID of 16 at ss stops at the peak (15.4).
+       The agreement test at ss and ff is not built yet.
    * - R8
      - The cascode multiplies the output resistance of the input device by
        about 320. With the input pair at L = 0.5 um the OTA still has about

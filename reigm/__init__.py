@@ -1,3 +1,3 @@
 """gm/ID sizing for micropower switched-capacitor blocks on SKY130."""
 
-__version__ = "0.0.1"
+__version__ = "0.1.0.dev0"

@@ -1,0 +1,97 @@
+"""reigm command line."""
+import argparse
+import sys
+import time
+from concurrent.futures import ProcessPoolExecutor, as_completed
+
+from . import kit, lookup, plot, spice, sweep, tables
+
+ERRORS = (kit.KitError, spice.SimulationError, tables.TableError, lookup.RangeError)
+
+
+def run_sweep(arguments):
+    kit.model_library(arguments.kit)
+    for device in arguments.device:
+        kit.device_check(device)
+    for corner in arguments.corner:
+        kit.corner_check(corner)
+    start = time.monotonic()
+    jobs = [(sweep.sweep_one, (device, corner, arguments.out, arguments.kit),
+             f"{device} {corner} ({kit.CORNERS[corner]:g} C)")
+            for device in arguments.device for corner in arguments.corner]
+    if arguments.mismatch:
+        jobs += [(sweep.mismatch_one, (device, arguments.out, arguments.kit),
+                  f"{device} mismatch ({sweep.MISMATCH_PAIRS} pairs a length)")
+                 for device in arguments.device]
+    with ProcessPoolExecutor(max_workers=arguments.jobs) as pool:
+        futures = {pool.submit(function, *values): label for function, values, label in jobs}
+        for future in as_completed(futures):
+            path, seconds = future.result()
+            print(f"{futures[future]}: {seconds:.1f} s, {path}", flush=True)
+    print(f"sweep: {len(jobs)} runs in {time.monotonic() - start:.1f} s", flush=True)
+
+
+def run_plot(arguments):
+    for path in plot.all_charts(arguments.tables, arguments.out, arguments.corner,
+                                arguments.vds, arguments.vsb):
+        print(path)
+
+
+def run_lookup(arguments):
+    table = tables.open_table(arguments.device, arguments.corner, arguments.tables)
+    if arguments.gm_id is not None:
+        point = lookup.design(table, arguments.l, arguments.vds, arguments.vsb, arguments.gm_id)
+    else:
+        point = lookup.corner(table, arguments.l, arguments.vds, arguments.vsb, arguments.id_w)
+    for name in ("vgs", "id_w", "gm_id", "gm_w", "gmb_w", "gds_w", "gm_gds", "ft",
+                 "cgg_w", "cgs_w", "cgd_w", "cdd_w", "vth", "vdsat"):
+        print(f"{name} = {point[name]:.5g}")
+
+
+def parser():
+    top = argparse.ArgumentParser(prog="reigm", description=__doc__)
+    commands = top.add_subparsers(dest="command", required=True)
+
+    sweep_command = commands.add_parser("sweep", help="device tables and mismatch")
+    sweep_command.add_argument("--kit", default=kit.DEFAULT_KIT)
+    sweep_command.add_argument("--device", nargs="+", default=list(kit.DEVICES))
+    sweep_command.add_argument("--corner", nargs="+", default=list(kit.CORNERS))
+    sweep_command.add_argument("--out", default=str(tables.DEFAULT_FOLDER))
+    sweep_command.add_argument("--jobs", type=int, default=1)
+    sweep_command.add_argument("--no-mismatch", dest="mismatch", action="store_false")
+    sweep_command.set_defaults(run=run_sweep)
+
+    plot_command = commands.add_parser("plot", help="PNG charts of the tables")
+    plot_command.add_argument("--tables", default=str(tables.DEFAULT_FOLDER))
+    plot_command.add_argument("--out", default="build/plots")
+    plot_command.add_argument("--corner", default="tt")
+    plot_command.add_argument("--vds", type=float, default=1.0)
+    plot_command.add_argument("--vsb", type=float, default=0.0)
+    plot_command.set_defaults(run=run_plot)
+
+    lookup_command = commands.add_parser("lookup", help="one operating point from a table")
+    lookup_command.add_argument("device")
+    lookup_command.add_argument("corner")
+    lookup_command.add_argument("--tables", default=str(tables.DEFAULT_FOLDER))
+    lookup_command.add_argument("--l", type=float, required=True)
+    lookup_command.add_argument("--vds", type=float, required=True)
+    lookup_command.add_argument("--vsb", type=float, default=0.0)
+    target = lookup_command.add_mutually_exclusive_group(required=True)
+    target.add_argument("--gm-id", type=float)
+    target.add_argument("--id-w", type=float)
+    lookup_command.set_defaults(run=run_lookup)
+    return top
+
+
+def main(argv=None):
+    arguments = parser().parse_args(argv)
+    try:
+        arguments.run(arguments)
+    except ERRORS as error:
+        print(f"reigm: {error}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -10,8 +10,8 @@ On a fresh machine with the tools below, two commands do all the set-up:
 
 | command | what it does |
 |---|---|
-| `make` | installs the Python package, builds every netlist and layout from source and runs `signoff run signoff/stage.toml` |
-| `make test` | the same, after the unit tests |
+| `make` | installs the Python package, sweeps the device tables, builds every netlist and layout from source and runs `signoff run signoff/stage.toml` |
+| `make test` | the same, after the unit tests (which need the tables and the extracted cells, so it builds those first) |
 
 CI runs `.ci/run`, which installs what is missing and then calls `make test`.
 
@@ -53,4 +53,14 @@ The specification (signoff/stage.limits.toml) is a locked copy, and signoff comp
 | mdac_caps | MIM array of the MDAC, 32 half units of 62.5 fF in a 4 by 8 core with a dummy ring | doc/mdac_caps.md |
 | ref_ladder | res_xhigh_po ladder, eight segments between REFP and REFN with taps T1 to T7 | doc/ref_ladder.md |
 
-The OTA, the comparator, the stage and the reigm tables and sizing are not built yet. signoff/pending lists them.
+The OTA, the comparator, the stage and the reigm sizing are not built yet. signoff/pending lists them.
+
+## reigm
+
+| command | what it does |
+|---|---|
+| `reigm sweep` | device tables of nfet_g5v0d10v5 and pfet_g5v0d10v5 at tt, ss and ff, and their Pelgrom coefficients, into build/tables (`make tables`) |
+| `reigm lookup DEVICE CORNER --l L --vds V --vsb V --gm-id X` | one operating point by gm/ID, or by current density with `--id-w` |
+| `reigm plot` | PNG charts of the tables (`make plots` writes those of doc/reigm.md) |
+
+doc/reigm.md describes the tables and the lookups.
