@@ -17,7 +17,7 @@ EXTRACTED = $(CELLS:%=build/extracted/%.spice)
 TABLES = build/tables/sweep.stamp
 REIGM_SOURCES = $(wildcard reigm/*.py reigm/templates/*.j2)
 
-.PHONY: all setup tables plots netlists layouts extracted signoff test unit clean
+.PHONY: all setup tables plots sizing netlists layouts extracted signoff test unit clean
 
 all: tables signoff
 
@@ -40,6 +40,10 @@ $(TABLES): $(REIGM_SOURCES) | setup
 # charts of the typical tables for doc/reigm.md
 plots: $(TABLES)
 	$(REIGM) plot --tables build/tables --out doc/figures
+
+# the stage's OTA as reigm sizes it; its schematic and parameter file are committed
+sizing: $(TABLES)
+	$(REIGM) size sizing/ota.toml --params sizing/ota.json --schematic xschem/ota.sch
 
 netlists: $(NETLISTS)
 

@@ -10,13 +10,14 @@ ngspice run of one or two devices on the kit's models, and the plan was then
 fixed as stated in the design review of the plan. No limit of the
 specification was changed.
 
-So far we have built the reigm device tables and lookups (doc/reigm.md),
+So far we have built the reigm device tables, lookups and OTA sizing
+(doc/reigm.md),
 the MDAC capacitor array (cell mdac_caps, with the bench mdac_gain, which
 checks the flip-around gain of each side with an ideal amplifier on the
 extracted array, 8 within 0.5% at every corner) and the reference ladder
 (cell ref_ladder, with the bench ladder_taps). The OTA, the comparator, the
-stage, the stage benches and the reigm sizing do not exist yet, so most rows
-below name a test that is not built yet.
+stage, the stage benches and the comparator sizing do not exist yet, so most
+rows below name a test that is not built yet.
 
 Findings
 --------
@@ -78,7 +79,8 @@ Findings
      - The tables store gmb_w, and each cascode uses (gm + gmb)/gds + 1.
      - test_cascode_resistance_needs_gmb, a two-device .op: the output
        resistance with gmb is 0.2% off ngspice and without it 23.7% low.
-       The agreement test is not built yet.
+       test_agreement_within_tolerance holds the DC gain of every sized OTA
+       within 15% of ngspice (worst 6.2%).
    * - R6
      - A fault that swaps the VDS and VSB axes turns every VSB = 0 request
        into VDS = 0, which is below the grid. Sizing stops with a range error
@@ -87,8 +89,12 @@ Findings
      - The patch reads the wrong axis while every request stays inside the
        grid, and the says text of the fault matches only the tolerance
        report.
-     - the wrong-axis [[fault]] entry with the agreement test as its
-       command; not built yet
+     - the [[fault]] entry lut_wrong_axis, whose patch reads the small-signal
+       columns through a wrongly ordered (VSB, VDS) index; the agreement test
+       is its command and its says text is the tolerance report. On a patched
+       copy six cases missed their gain by 44 to 75%. Four others could no
+       longer be sized to their gain row, which the test reports beside the
+       tolerance misses.
    * - R7
      - A lookup of gm/ID 16 at ss and 85 C returns 0.18 uA/um, but the bias
        holds 0.50 uA/um, where gm/ID is 13.8. gm1 came out 16% and the gain
@@ -101,7 +107,8 @@ Findings
      - test_slow_corner_at_the_typical_current_density: gm/ID 16 at tt is
        0.374 uA/um, which gives gm/ID 13.5 at ss and 85 C, within 5% of a
        direct run there, and a gm/ID of 16 at ss stops at the peak (15.4).
-       The agreement test at ss and ff is not built yet.
+       The agreement test compares the stage's OTA at ss and ff too (worst
+       error 4.8%, GBW at ss).
    * - R8
      - The cascode multiplies the output resistance of the input device by
        about 320. With the input pair at L = 0.5 um the OTA still has about

@@ -4,9 +4,13 @@ import sys
 import time
 from concurrent.futures import ProcessPoolExecutor, as_completed
 
-from . import kit, lookup, plot, spice, sweep, tables
+import json
+from pathlib import Path
 
-ERRORS = (kit.KitError, spice.SimulationError, tables.TableError, lookup.RangeError)
+from . import kit, lookup, ota, plot, spice, sweep, tables, verify
+
+ERRORS = (kit.KitError, spice.SimulationError, tables.TableError, lookup.RangeError,
+          ota.RequirementError, ota.InfeasibleError)
 
 
 def run_sweep(arguments):
@@ -48,6 +52,38 @@ def run_lookup(arguments):
         print(f"{name} = {point[name]:.5g}")
 
 
+def run_size(arguments):
+    requirement = ota.read_requirements(arguments.requirement)
+    design = ota.size(requirement, arguments.tables)
+    out = Path(arguments.out)
+    params = Path(arguments.params) if arguments.params else out / f"{design['name']}.json"
+    schematic = Path(arguments.schematic) if arguments.schematic else out / f"{design['name']}.sch"
+    ota.write(design, params, schematic)
+    for corner, prediction in design["predictions"].items():
+        print(f"{corner}: gm1 {prediction['gm1'] * 1e6:.1f} uS, DC gain "
+              f"{prediction['dc_gain_db']:.1f} dB, GBW {prediction['gbw_hz'] / 1e6:.2f} MHz, "
+              f"phase margin {prediction['phase_margin_deg']:.1f} deg, "
+              f"{prediction['total_current'] * 1e6:.2f} uA")
+    print(f"wrote {params} and {schematic}")
+
+
+def run_verify(arguments):
+    design = json.loads(Path(arguments.params).read_text())
+    schematic = Path(arguments.schematic)
+    misses = 0
+    for corner in arguments.corner:
+        if corner not in design["predictions"]:
+            raise kit.KitError(f"{arguments.params} has no predictions at {corner}")
+        simulated = verify.simulate(design, schematic, corner,
+                                    Path(arguments.runs) / f"{design['name']}_{corner}")
+        rows = verify.compare(design, simulated, corner)
+        print(verify.report(design["name"], corner, rows))
+        misses += sum(not row["within"] for row in rows)
+    if misses:
+        print(f"{misses} figures outside the 15% agreement tolerance")
+        sys.exit(1)
+
+
 def parser():
     top = argparse.ArgumentParser(prog="reigm", description=__doc__)
     commands = top.add_subparsers(dest="command", required=True)
@@ -80,6 +116,21 @@ def parser():
     target.add_argument("--gm-id", type=float)
     target.add_argument("--id-w", type=float)
     lookup_command.set_defaults(run=run_lookup)
+
+    size_command = commands.add_parser("size", help="size a block from its requirements")
+    size_command.add_argument("requirement")
+    size_command.add_argument("--tables", default=str(tables.DEFAULT_FOLDER))
+    size_command.add_argument("--out", default="build/sizing")
+    size_command.add_argument("--params")
+    size_command.add_argument("--schematic")
+    size_command.set_defaults(run=run_size)
+
+    verify_command = commands.add_parser("verify", help="predictions against ngspice")
+    verify_command.add_argument("params")
+    verify_command.add_argument("schematic")
+    verify_command.add_argument("--corner", nargs="+", default=["tt"])
+    verify_command.add_argument("--runs", default="build/verify")
+    verify_command.set_defaults(run=run_verify)
     return top
 
 

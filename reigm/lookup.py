@@ -6,7 +6,8 @@ import numpy as np
 
 # interpolated on a log scale along VGS and between grid points
 LOG_COLUMNS = ("id_w", "gds_w")
-LINEAR_COLUMNS = ("gm_id", "gmb_gm", "cgg_w", "cgs_w", "cgd_w", "cdd_w", "vth", "vdsat", "vgs")
+LINEAR_COLUMNS = ("gm_id", "gmb_gm", "gsub_w", "cgg_w", "cgs_w", "cgd_w", "cdd_w", "vth",
+                  "vdsat", "vgs")
 AXIS_NAMES = {"l": ("L", "um"), "vsb": ("VSB", "V"), "vds": ("VDS", "V")}
 EDGE = 1e-9
 
@@ -57,7 +58,7 @@ def bracket(axis, value, name):
 
 def curve(table, il, ib, jd):
     columns = {name: table.data[name][il, ib, jd, :] for name in
-               ("id_w", "gm_id", "gm_w", "gmb_w", "gds_w", "cgg_w", "cgs_w",
+               ("id_w", "gm_id", "gm_w", "gmb_w", "gds_w", "gsub_w", "cgg_w", "cgs_w",
                 "cgd_w", "cdd_w", "vth", "vdsat")}
     columns["gmb_gm"] = columns["gmb_w"] / columns["gm_w"]
     columns["vgs"] = table.axes["vgs"]
@@ -74,7 +75,13 @@ def position(table, il, ib, jd, key, target):
     columns = curve(table, il, ib, jd)
     peak = weak_inversion_peak(columns["gm_id"])
     vgs = columns["vgs"]
-    if key == "gm_id":
+    if key == "vgs":
+        if not (vgs[peak] - EDGE <= target <= vgs[-1] + EDGE):
+            raise RangeError(f"VGS = {target:g} V is outside {vgs[peak]:g} to {vgs[-1]:g} V, the "
+                             f"range from the weak-inversion peak up, of "
+                             f"{describe(table, il, ib, jd)}")
+        where = float(np.interp(target, vgs[peak:], np.arange(len(vgs) - peak)))
+    elif key == "gm_id":
         branch = columns["gm_id"][peak:]
         if target > branch[0]:
             raise RangeError(f"gm/ID = {target:g} /V is above the weak-inversion peak "
@@ -142,6 +149,17 @@ def lookup(table, l, vds, vsb, key, target):
     return finish(blend(points), table, l, vds, vsb)
 
 
+def peak(table, l, vds, vsb):
+    """Lowest weak-inversion peak of gm/ID over the grid points around a bias."""
+    values = []
+    for (il, _), (ib, _), (jd, _) in itertools.product(bracket(table.axes["l"], l, "l"),
+                                                       bracket(table.axes["vsb"], vsb, "vsb"),
+                                                       bracket(table.axes["vds"], vds, "vds")):
+        gm_id = table.data["gm_id"][il, ib, jd, :]
+        values.append(gm_id[weak_inversion_peak(gm_id)])
+    return min(values)
+
+
 def design(table, l, vds, vsb, gm_id):
     """Operating point at a gm/ID on the branch above the weak-inversion peak."""
     return lookup(table, l, vds, vsb, "gm_id", gm_id)
@@ -150,3 +168,8 @@ def design(table, l, vds, vsb, gm_id):
 def corner(table, l, vds, vsb, id_w):
     """Operating point at a fixed current density (A/um), as a bias circuit holds it."""
     return lookup(table, l, vds, vsb, "id_w", id_w)
+
+
+def at_vgs(table, l, vds, vsb, vgs):
+    """Operating point at a gate voltage, as a current mirror sets it."""
+    return lookup(table, l, vds, vsb, "vgs", vgs)

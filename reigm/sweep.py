@@ -11,12 +11,13 @@ from spicelib import RawRead
 from . import kit, spice
 
 PARAMETERS = ("gm", "gds", "gmbs", "cgg", "cgs", "cgd", "cdd",
-              "cgso", "cgdo", "capbd", "vth", "vdsat")
+              "cgso", "cgdo", "capbd", "vth", "vdsat", "isub")
 AXES = ("l", "vsb", "vds", "vgs")
-COLUMNS = ("id_w", "gm_id", "gm_gds", "ft", "gm_w", "gmb_w", "gds_w",
+COLUMNS = ("id_w", "gm_id", "gm_gds", "ft", "gm_w", "gmb_w", "gds_w", "gsub_w",
            "cgg_w", "cgs_w", "cgd_w", "cdd_w", "vth", "vdsat")
 UNITS = {"l": "um", "vsb": "V", "vds": "V", "vgs": "V", "id_w": "A/um", "gm_id": "1/V",
          "gm_gds": "", "ft": "Hz", "gm_w": "S/um", "gmb_w": "S/um", "gds_w": "S/um",
+         "gsub_w": "S/um",
          "cgg_w": "F/um", "cgs_w": "F/um", "cgd_w": "F/um", "cdd_w": "F/um",
          "vth": "V", "vdsat": "V"}
 
@@ -33,7 +34,8 @@ def traces(raw_path):
         plain = name.lower()
         if plain[:2] in ("i(", "v(") and plain.startswith(("i(@", "v(@")):
             plain = plain[2:-1]
-        vectors[plain] = np.asarray(raw.get_trace(name).get_wave(), dtype=float)
+        wave = np.asarray(raw.get_trace(name).get_wave())
+        vectors[plain] = wave if np.iscomplexobj(wave) else wave.astype(float)
     return vectors
 
 
@@ -70,6 +72,12 @@ def table_frame(vectors, device, instances):
             values[parameter] = vectors[key]
         width = kit.FINGER_WIDTH
         current = np.abs(values["id"])
+
+        # Impact ionisation current leaves the drain for the body, so its slope
+        # with VDS shunts a cascode's output rather than adding to its gds.
+        impact = np.zeros((len(grid["vds"]), len(grid["vgs"])))
+        impact[vds_index, vgs_index] = np.abs(values["isub"])
+        slope = np.gradient(impact, grid["vds"], axis=0)[vds_index, vgs_index]
         cgg = values["cgg"] + values["cgso"] + values["cgdo"]
         frame = pd.DataFrame({
             "l": instance["l"], "vsb": instance["vsb"], "vds": grid["vds"][vds_index],
@@ -81,6 +89,7 @@ def table_frame(vectors, device, instances):
             "gm_w": values["gm"] / width,
             "gmb_w": values["gmbs"] / width,
             "gds_w": values["gds"] / width,
+            "gsub_w": slope / width,
             "cgg_w": cgg / width,
             "cgs_w": (-values["cgs"] + values["cgso"]) / width,
             "cgd_w": (-values["cgd"] + values["cgdo"]) / width,

@@ -32,7 +32,20 @@ def test_grid_point_against_direct_op(table, tmp_path, device, vgs):
     swept = table(device)
     for column, tolerance in TOLERANCE.items():
         value = grid_value(swept, column, 1.0, 0.3, 1.5, vgs)
+        if column == "gds_w":
+            value += grid_value(swept, "gsub_w", 1.0, 0.3, 1.5, vgs)
         assert value == pytest.approx(measured[column], rel=tolerance), column
+
+
+def test_impact_ionisation_slope_against_direct_op(table, tmp_path):
+    # a short PMOS at high VSD, where the body current's slope is half of the output conductance
+    measured = direct_op.measure(tmp_path, "pfet_g5v0d10v5", "tt", l=0.5, vgs=1.2, vds=3.0, vsb=0.0)
+    swept = table("pfet_g5v0d10v5")
+    gsub = grid_value(swept, "gsub_w", 0.5, 0.0, 3.0, 1.2)
+    gds = grid_value(swept, "gds_w", 0.5, 0.0, 3.0, 1.2)
+    assert gsub == pytest.approx(measured["gsub_w"], rel=0.05)
+    assert gsub + gds == pytest.approx(measured["gds_w"], rel=0.05)
+    assert gsub > 0.3 * measured["gds_w"]
 
 
 def test_other_corners_are_swept_at_their_temperatures(table):

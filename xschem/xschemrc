@@ -1,5 +1,5 @@
 # kit set-up, then the project's own symbols
 source $env(PDK_ROOT)/$env(PDK)/libs.tech/xschem/xschemrc
 append XSCHEM_LIBRARY_PATH :[file dirname [file normalize [info script]]]
-set top_subckt 1
+set top_is_subckt 1
 set undo_type memory

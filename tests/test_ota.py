@@ -1,0 +1,211 @@
+"""OTA sizing: predictions against ngspice over the case set, infeasible requests, bad files."""
+import json
+import math
+import re
+import subprocess
+import sys
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+import pytest
+
+from conftest import ROOT, TABLES
+from reigm import lookup, netlist, ota, schematic, verify
+
+CASES = sorted((ROOT / "tests" / "cases" / "ota").glob("*.toml")) + [ROOT / "sizing" / "ota.toml"]
+STAGE = ROOT / "sizing" / "ota.toml"
+INFEASIBLE = {
+    "budget_too_small": "current budget",
+    "settling_too_fast": "settling time",
+    "gain_out_of_reach": "DC gain",
+    "swing_too_wide": "output swing",
+}
+PENDING = ROOT / "signoff" / "pending"
+JOBS = 2
+
+
+def corners_of(path):
+    return ("tt", "ss", "ff") if path == STAGE else ("tt",)
+
+
+def size_and_verify(path, folder):
+    """Sizes one case, writes it and simulates it at its corners; returns its table rows.
+
+    A case the tool refuses comes back as one row with the reason, so that the
+    other cases are still compared.
+    """
+    folder = Path(folder)
+    name = path.stem if path != STAGE else "ota"
+    try:
+        design = ota.size(ota.read_requirements(path), TABLES)
+    except (ota.InfeasibleError, lookup.RangeError) as error:
+        return [{"case": name, "corner": "-", "figure": "sizing", "refused": str(error)}]
+    params, sheet = ota.write(design, folder / f"{design['name']}.json",
+                              folder / f"{design['name']}.sch")
+    written = json.loads(params.read_text())
+    rows = []
+    for corner in corners_of(path):
+        simulated = verify.simulate(written, sheet, corner, folder / corner, ROOT)
+        for row in verify.compare(written, simulated, corner):
+            rows.append(dict(row, case=design["name"], corner=corner))
+    return rows
+
+
+@pytest.fixture(scope="session")
+def agreement(tmp_path_factory, table):
+    table("nfet_g5v0d10v5")
+    folder = tmp_path_factory.mktemp("agreement")
+    with ProcessPoolExecutor(max_workers=JOBS) as pool:
+        futures = [pool.submit(size_and_verify, path, folder / path.stem) for path in CASES]
+        rows = [row for future in futures for row in future.result()]
+    return [row for row in rows if "refused" not in row], \
+        [row for row in rows if "refused" in row]
+
+
+def listed_misses():
+    """miss:ota-agreement:CASE:CORNER:FIGURE rows of signoff/pending."""
+    keys = set()
+    for line in PENDING.read_text().splitlines():
+        match = re.match(r"miss:ota-agreement:(\w+):(\w+):(\w+)\s", line + " ")
+        if match:
+            keys.add(match.groups())
+    return keys
+
+
+def tolerance_report(rows, listed):
+    lines = [f"{'case':<26}{'corner':<7}{'figure':<18}{'predicted':>12}{'simulated':>12}{'error':>8}"]
+    for row in rows:
+        key = (row["case"], row["corner"], row["figure"])
+        mark = "" if row["within"] else ("  listed miss" if key in listed else "  MISS")
+        lines.append(f"{row['case']:<26}{row['corner']:<7}{row['figure']:<18}"
+                     f"{row['predicted']:>12.4g}{row['simulated']:>12.4g}"
+                     f"{row['error'] * 100:>7.1f}%{mark}")
+    return "\n".join(lines)
+
+
+def test_agreement_within_tolerance(agreement):
+    rows, refused = agreement
+    listed = listed_misses()
+    print(tolerance_report(rows, listed))
+    unlisted = [row for row in rows if not row["within"] and
+                (row["case"], row["corner"], row["figure"]) not in listed]
+    problems = []
+    if unlisted:
+        problems.append(f"{len(unlisted)} predictions outside the 15% agreement tolerance:\n"
+                        + tolerance_report(unlisted, listed))
+    for row in refused:
+        problems.append(f"{row['case']} was not sized: {row['refused']}")
+    assert not problems, "\n".join(problems)
+
+
+def test_every_case_and_figure_was_compared(agreement):
+    rows, refused = agreement
+    assert not refused
+    names = {ota.read_requirements(path)["name"] for path in CASES}
+    assert len(names) >= 9
+    compared = {(row["case"], row["corner"], row["figure"]) for row in rows}
+    expected = {(ota.read_requirements(path)["name"], corner, figure)
+                for path in CASES for corner in corners_of(path) for figure in verify.FIGURES}
+    assert compared == expected
+
+
+def test_listed_misses_still_miss(agreement):
+    rows, _ = agreement
+    missed = {(row["case"], row["corner"], row["figure"]) for row in rows if not row["within"]}
+    assert listed_misses() <= missed, "a listed miss now agrees; drop its row from signoff/pending"
+
+
+# infeasible requests
+@pytest.mark.parametrize("name, requirement", sorted(INFEASIBLE.items()))
+def test_infeasible_request_names_its_requirement(tmp_path, table, name, requirement):
+    table("nfet_g5v0d10v5")
+    path = ROOT / "tests" / "cases" / "ota" / "infeasible" / f"{name}.toml"
+    run = subprocess.run([sys.executable, "-m", "reigm", "size", str(path), "--tables",
+                          str(TABLES), "--out", str(tmp_path / "out")],
+                         capture_output=True, text=True, cwd=ROOT)
+    assert run.returncode != 0
+    assert run.stderr.startswith(f"reigm: {requirement}:"), run.stderr
+    assert not (tmp_path / "out").exists()
+
+
+def test_every_infeasible_case_has_an_expectation():
+    files = {path.stem for path in (ROOT / "tests" / "cases" / "ota" / "infeasible").glob("*.toml")}
+    assert files == set(INFEASIBLE)
+
+
+# requirement files
+def write_requirement(tmp_path, text):
+    path = tmp_path / "broken.toml"
+    path.write_text(text)
+    return path
+
+
+def stage_text():
+    return STAGE.read_text()
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace("[load]\ncl = 0.5e-12\n", ""), r"\[load\] is missing"),
+    (lambda text: text.replace("cl = 0.5e-12", "cl = -0.5e-12"), r"cl = -5e-13 must be above zero"),
+    (lambda text: text.replace("cl = 0.5e-12", 'cl = "half"'), r"cl = 'half' is not a number"),
+    (lambda text: text.replace("cs = 0.875e-12", "beta = 1.2"), r"beta = 1.2 must be below 1"),
+    (lambda text: text + "\nspeed = 3\n", r"unknown keys speed"),
+    (lambda text: text.replace('sizing_corner = "ss"', 'sizing_corner = "nokit"'),
+     r"sizing_corner 'nokit'"),
+    (lambda text: text.replace("[gain]", "[gain"), r"garbled"),
+    (lambda text: text.replace("low = 1.15", "low = 1.95"), r"low < vcm < high"),
+    (lambda text: text + "\n[choices]\nwidth = 3\n", r"width is not a design choice"),
+])
+def test_broken_requirement_fails(tmp_path, edit, message):
+    path = write_requirement(tmp_path, edit(stage_text()))
+    with pytest.raises(ota.RequirementError, match=message):
+        ota.read_requirements(path)
+
+
+def test_missing_requirement_file_fails(tmp_path):
+    with pytest.raises(ota.RequirementError, match="missing"):
+        ota.read_requirements(tmp_path / "none.toml")
+
+
+# the schematic's second path
+def test_xschem_netlist_matches_own_netlist(tmp_path, table):
+    table("nfet_g5v0d10v5")
+    design = ota.size(ota.read_requirements(STAGE), TABLES)
+    _, sheet = ota.write(design, tmp_path / "ota.json", tmp_path / "ota.sch")
+    own = schematic.spice_netlist(design["name"], ota.PORTS, ota.circuit(design))
+    drawn = verify.xschem_netlist(sheet, tmp_path / "netlist", ROOT, lvs=True).read_text()
+    differences = netlist.compare(netlist.parse_subckt(own, "ota"),
+                                  netlist.parse_subckt(drawn, "ota"))
+    assert not differences, "\n".join(differences)
+
+
+def test_committed_stage_outputs_are_current(tmp_path, table):
+    table("nfet_g5v0d10v5")
+    design = ota.size(ota.read_requirements(STAGE.relative_to(ROOT)), TABLES)
+    ota.write(design, tmp_path / "ota.json", tmp_path / "ota.sch")
+    for built, committed in ((tmp_path / "ota.json", ROOT / "sizing" / "ota.json"),
+                             (tmp_path / "ota.sch", ROOT / "xschem" / "ota.sch"),
+                             (tmp_path / "ota.sym", ROOT / "xschem" / "ota.sym")):
+        assert built.read_text() == committed.read_text(), f"{committed} is stale; run make sizing"
+
+
+# measurement helpers
+def test_figures_of_a_one_pole_response():
+    import numpy as np
+
+    frequency = np.logspace(0, 10, 501)
+    gain = 1000 / (1 + 1j * frequency / 1e4) / (1 + 1j * frequency / 1e9)
+    result = verify.figures(frequency, gain, beta=0.1)
+    assert result["dc_gain"] == pytest.approx(1000, rel=1e-3)
+    assert result["gbw_hz"] == pytest.approx(1e7, rel=0.01)
+    # crossover at 1 MHz: 180 less atan(100) of the first pole and atan(0.001) of the second
+    expected = 180 - math.degrees(math.atan(100)) - math.degrees(math.atan(1e-3))
+    assert result["phase_margin_deg"] == pytest.approx(expected, abs=0.05)
+
+
+def test_figures_need_a_crossing():
+    import numpy as np
+
+    frequency = np.logspace(0, 3, 31)
+    with pytest.raises(verify.spice.SimulationError):
+        verify.figures(frequency, np.full(31, 1000.0 + 0j), beta=0.1)

@@ -39,6 +39,7 @@ The specification (signoff/stage.limits.toml) is a locked copy, and signoff comp
 | folder | contents |
 |---|---|
 | reigm/ | the Python package |
+| sizing/ | block requirements and the parameter files that reigm writes |
 | xschem/ | schematics and symbols of the cells |
 | layout/ | Magic Tcl generators, one per cell, and shared procedures |
 | benches/ | ngspice testbenches |
@@ -53,7 +54,7 @@ The specification (signoff/stage.limits.toml) is a locked copy, and signoff comp
 | mdac_caps | MIM array of the MDAC, 32 half units of 62.5 fF in a 4 by 8 core with a dummy ring | doc/mdac_caps.md |
 | ref_ladder | res_xhigh_po ladder, eight segments between REFP and REFN with taps T1 to T7 | doc/ref_ladder.md |
 
-The OTA, the comparator, the stage and the reigm sizing are not built yet. signoff/pending lists them.
+The stage's OTA is sized by reigm (sizing/ota.toml, with its schematic in xschem/ota.sch) but has no layout or sign-off yet. The comparator and the stage are not built yet. signoff/pending lists them.
 
 ## reigm
 
@@ -62,5 +63,7 @@ The OTA, the comparator, the stage and the reigm sizing are not built yet. signo
 | `reigm sweep` | device tables of nfet_g5v0d10v5 and pfet_g5v0d10v5 at tt, ss and ff, and their Pelgrom coefficients, into build/tables (`make tables`) |
 | `reigm lookup DEVICE CORNER --l L --vds V --vsb V --gm-id X` | one operating point by gm/ID, or by current density with `--id-w` |
 | `reigm plot` | PNG charts of the tables (`make plots` writes those of doc/reigm.md) |
+| `reigm size REQUIREMENT.toml` | sizes an OTA and writes its parameter file, xschem schematic and symbol (`make sizing` does the stage's OTA) |
+| `reigm verify PARAMS.json SCHEMATIC.sch --corner tt ss ff` | ngspice .op and .ac of the schematic against the predictions |
 
-doc/reigm.md describes the tables and the lookups.
+doc/reigm.md describes the tables, the lookups and the OTA sizing, with the stage's OTA as a worked example.

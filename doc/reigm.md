@@ -1,6 +1,6 @@
 # reigm
 
-reigm sizes the stage's analog blocks from device tables, in the gm/ID style of Jespers and Murmann. We sweep each thick-oxide device once per process corner, store its small-signal behaviour per um of width, and size a block by picking gm/ID and length for each device and reading the widths off the current density. This page covers the tables and the lookups. The OTA and comparator sizing build on them.
+reigm sizes the stage's analog blocks from device tables, in the gm/ID style of Jespers and Murmann. We sweep each thick-oxide device once per process corner, store its small-signal behaviour per um of width, and size a block by picking gm/ID and length for each device and reading the widths off the current density. The tables and lookups come first on this page, then the OTA that reigm sizes from them.
 
 ## Tables
 
@@ -32,6 +32,7 @@ The device is one finger of 2 um, the width that the layout generators use, with
 | gm_gds | intrinsic gain | |
 | ft | gm / (2 pi Cgg) | Hz |
 | gm_w, gmb_w, gds_w | small-signal conductances per um | S/um |
+| gsub_w | slope with VDS of the impact ionisation current, drain to body | S/um |
 | cgg_w | gate capacitance to all other nodes, overlaps included | F/um |
 | cgs_w, cgd_w | gate to source and gate to drain, overlaps included | F/um |
 | cdd_w | drain capacitance, junction and overlap included | F/um |
@@ -95,7 +96,7 @@ The output resistance of a cascode is ro1 + ro2 + (gm2 + gmb2) ro1 ro2. We check
 ![fT against gm/ID, NMOS](figures/nfet_g5v0d10v5_tt_ft_gmid.png)
 ![fT against gm/ID, PMOS](figures/pfet_g5v0d10v5_tt_ft_gmid.png)
 
-## Tests
+## Table tests
 
 | test | what it compares |
 |---|---|
@@ -106,3 +107,127 @@ The output resistance of a cascode is ro1 + ro2 + (gm2 + gmb2) ro1 ro2. We check
 | test_pmos_leakage_point_is_never_returned | the leakage example above |
 | test_pelgrom_against_kit_parameters | the mismatch table above, pooled, within 10% of the hand value |
 | test_weak_inversion_peak, test_request_just_past_an_edge_fails, test_gm_id_and_current_just_past_the_branch_fail, test_broken_table_fails_naming_the_file, test_nokit_sweep_fails_clearly | the peak finder, the grid edges and broken inputs |
+
+## The OTA
+
+`reigm size` sizes a fully differential telescopic cascode OTA with an NMOS input pair, PMOS cascoded loads and a split tail. One part of the tail (M5) mirrors IBIAS. The other part (M6) is the CMFB sense device, driven by the switched-capacitor CMFB. Side A carries INP and drives OUTN, side B carries INN and drives OUTP, so OUTP - OUTN = A (INP - INN).
+
+| port | direction | function |
+|---|---|---|
+| VDD, VSS | supply | 3.0 to 3.6 V, 0 V |
+| IBIAS | in | bias current, sunk by the cell |
+| INP, INN | in | inputs, at VCMI |
+| P1, P2 | in | sample and amplify phases of the CMFB switches |
+| VCM | in | output common-mode reference |
+| CMFB | inout | CMFB control node, the gate of M6; a bench can drive it |
+| VCMI | out | input common mode for the MDAC top plates |
+| OUTP, OUTN | out | outputs |
+
+The bias comes from IBIAS alone. The IBIAS diode MB1 has two fingers, so each NMOS mirror finger carries half of IBIAS. The VBP diode MB3 is one PMOS finger fed by enough NMOS fingers (MB2) to run at the load's design current density, and each PMOS load finger then carries that current. Three replica branches set the other bias voltages:
+
+| branch | devices | what it holds |
+|---|---|---|
+| VCMI | MV1 feeds MV2, a copy of the input device, on the resistor RT | the tail node at 0.3 V, because VCMI follows the input device's VGS |
+| VCN | MN1 feeds MN2, a copy of the NMOS cascode, on RN | the cascode node at 0.7 V |
+| VCP | MP1 sinks from MP2, a copy of the PMOS cascode, under RP from VDD | 0.35 V across the PMOS load |
+| VBREF | M1R to M6R, a half circuit at about a quarter of the OTA's current, whose output drives its own sense device M6R | the gate voltage that the sense device needs at the real tail VDS |
+
+The resistors are res_xhigh_po_0p69 segments of at most 40 um. Each replica diode is whole fingers and so runs slightly off the density of the device it copies, and its resistor also absorbs that VGS difference at the sizing corner.
+
+The CMFB is the classic switched-capacitor circuit. Cc (CCA, CCB) ties each output to CMFB. Cr (CRA, CRB) sits between VCM and VBREF in P1 and beside Cc in P2, through transmission gates on the output side and NMOS switches on the CMFB side. The cell makes P1B and P2B with two inverters of its own.
+
+Every transistor is drawn as fingers of the 2 um table width (W = 2, nf = 1, mult = fingers). The kit bins its models by the whole W of an instance, so a single 20 um device would use another bin than the tables. In a probe run, a 10-finger device drawn as W = 20, nf = 10 carried 16% more current at the same VGS than ten 2 um fingers.
+
+## OTA sizing
+
+The requirement file gives the load, the feedback network, the settling target, the output swing, the supply range, the current budget, the DC gain row and the CMFB capacitors, and names the corner that sizes gm1 (ss for the stage). A [choices] table may move the design choices, such as the tail VDS or the sense device's gm/ID. reigm then works in this order.
+
+1. The feedback factor is Cf / (Cs + Cf + Cin), with Cin from the input device's gate capacitance, and CL,eff is CL + Cf (1 - beta) + Cc + Cr + the drain capacitance of both cascodes.
+2. The slew allowance is the part of the output step beyond the linear range 2 / (gm/ID beta), at a slew rate of the tail current over CL,eff. The rest of the settling time gives the time constant, with the step settling to the error in ln(step / error) time constants.
+3. For each input length and gm/ID on the monotonic branch at the sizing corner, gm1 = CL,eff / (beta tau) and the current follows. A candidate is kept only if the cascode node's pole, (gm2 + gmb2) / Cx, lies three times above the loop crossover. The one with the least total current wins.
+4. The half current is rounded up to whole PMOS load fingers, and the fixed tail takes whole NMOS mirror fingers of the same total. The sense device takes the rest at gm/ID 8, or higher where its vdsat would crowd the tail.
+5. The cascode and load lengths are the ones, in the order of the current they round to and then of total length, that meet the gain row plus 1 dB at every corner.
+6. At every corner the prediction follows the mirrors from IBIAS with lookups at each device's own VDS and VSB, so channel-length modulation in the mirrors is included. The currents then give every device's current density, and corner lookups give its small-signal values.
+
+The predictions are
+
+    Rn = ro1 + ro2 + (gm2 + gmb2) ro1 ro2
+    Rp = ro4 + ro3 + (gm3 + gmb3) ro3 ro4
+    Rout = 1 / (1/Rn + 1/Rp + gsub2 + gsub3)
+    A0 = gm1 Rout,  GBW = gm1 / (2 pi CL,eff)
+    phase margin = 180 - atan(wc / p1) - atan(wc / p2),  |beta A(j wc)| = 1
+
+gsub is the impact ionisation slope of the tables. It matters for short PMOS cascodes at high VSD. On the first version of the case set, which left it out, one case's gain came out 19% above ngspice.
+
+A request that no OTA of this kind meets stops with an error that names the requirement (settling time, current budget, DC gain or output swing), and nothing is written. The cases in tests/cases/ota/infeasible each expect one of these errors.
+
+`reigm verify PARAMS SCHEMATIC --corner tt ss ff` netlists the written schematic with xschem and runs ngspice .op and .ac at each corner. The bench closes the common-mode loop with its continuous-time equivalent, a B source that sets CMFB to VBREF plus the output common-mode error, and holds P2 high and P1 low, as in the amplify phase. Each output carries CL and the feedback network (Cf in series with Cs + Cin) without its connection to the input. DC gain is |A| at 1 Hz, GBW is |A| f at 100 times the -3 dB frequency, and the phase margin is 180 degrees plus the phase of A where beta |A| crosses 1.
+
+## Worked example: the stage's OTA
+
+sizing/ota.toml asks for CL = 0.5 pF, Cs = 875 fF and Cf = 125 fF per side, settling of a 1.15 V step to 4 mV within 400 ns at ss and 85 C, 71 dB of gain at every corner and at most 18 uA for core and bias, with 1 uA of IBIAS. `make sizing` writes sizing/ota.json and xschem/ota.sch, which are committed. The figures below are from that run and from `reigm verify sizing/ota.json xschem/ota.sch --corner tt ss ff`.
+
+At ss the feedback factor is 0.1215 with Cin = 29 fF, and CL,eff is 725 fF. The slew allowance is 5.8 ns, which leaves a time constant of 70.6 ns. The search picks L = 0.6 um and gm/ID 15.5 for the input pair, at 5.47 uA per side, and then rounds up to 11 load fingers of 0.5 uA.
+
+| device | fingers of 2 um | L (um) | role |
+|---|---|---|---|
+| M1A, M1B | 9 | 0.6 | input pair |
+| M2A, M2B | 6 | 1.0 | NMOS cascode |
+| M3A, M3B | 6 | 0.8 | PMOS cascode |
+| M4A, M4B | 11 | 1.5 | PMOS load |
+| M5 | 11 | 4 | fixed tail |
+| M6 | 7 | 4 | CMFB sense |
+| MB1, MB2, MB3 | 2, 1, 1 | 4, 4, 1.5 | IBIAS diode, VBP feed, VBP diode |
+
+RT, RN and RP are 649, 695 and 342 kOhm. Cc and Cr are 4.85 um squares (50 fF).
+
+| corner | gm1 predicted / simulated (uS) | DC gain (dB) | GBW (MHz) | phase margin (deg) | current (uA) |
+|---|---|---|---|---|---|
+| tt | 96.8 / 97.0 | 74.1 / 74.1 | 21.3 / 20.4 | 89.8 / 89.7 | 15.0 / 15.0 |
+| ss | 81.7 / 81.8 | 72.2 / 72.1 | 17.9 / 17.1 | 89.8 / 89.7 | 15.0 / 15.0 |
+| ff | 122.3 / 122.8 | 76.4 / 76.4 | 26.9 / 25.9 | 89.8 / 89.6 | 15.0 / 15.0 |
+
+The simulated current is the VDD current less the 1 uA of IBIAS. The tail node sits at 0.329 to 0.344 V and the cascode node at 0.72 to 0.75 V over the corners, within 2 mV of the predictions. The non-dominant pole is at 394 MHz at ss against a crossover of 2.2 MHz, so the phase margin is close to 90 degrees everywhere.
+
+Note that this bench's output common mode is 1.684 to 1.700 V, because the replica half circuit rounds to whole fingers and runs at other densities than the OTA. The output common-mode row is checked in the stage benches, and the replica is to be sized from an output common-mode mismatch budget together with the OTA's own Monte Carlo.
+
+## Agreement
+
+test_agreement_within_tolerance sizes every case of tests/cases/ota and the stage's OTA, writes each, and runs `reigm verify` on it at tt, and on the stage's OTA also at ss and ff. Every figure must agree within 15%. A case that misses would stay in and be listed as a miss:ota-agreement:CASE:CORNER:FIGURE row of signoff/pending, and none is listed now.
+
+| case | CL (pF) | beta | settling (ns) | budget (uA) |
+|---|---|---|---|---|
+| ota (the stage) | 0.5 | 0.12 | 400 | 18 |
+| fast_high_gain | 0.2 | 0.5 | 100 | 60 |
+| fifth_feedback | 0.5 | 0.2 | 200 | 30 |
+| large_load_quick | 1.5 | 0.4 | 300 | 60 |
+| low_power_slow | 0.3 | 0.3 | 1000 | 5 |
+| picofarad_half_feedback | 1.0 | 0.48 | 800 | 10 |
+| small_load_fast | 0.2 | 0.25 | 100 | 60 |
+| stage_high_gain | 0.5 | 0.12 | 600 | 20 |
+| tenth_feedback | 1.0 | 0.1 | 500 | 40 |
+| wide_load_half_feedback | 2.0 | 0.5 | 1000 | 40 |
+
+Over the 12 comparisons (ten cases at tt, the stage's OTA also at ss and ff) the errors were as follows, from the run of that test in `make unit` on the tables of `make tables`.
+
+| figure | median error | worst error |
+|---|---|---|
+| gm1 | 0.2% | -0.4% (ota, ff) |
+| DC gain | 1.8% | +6.2% (fast_high_gain) |
+| GBW | 3.9% | +12.9% (fast_high_gain) |
+| phase margin | 0.1% | +0.6% (fast_high_gain) |
+
+GBW always comes out high, because CL,eff leaves out the junctions of the CMFB switches and the bottom-plate parasitics of Cc and Cr. That matters most for the smallest load (fast_high_gain, 0.2 pF). Note also that every design but fast_high_gain has a phase margin near 90 degrees, so the phase margin comparison tests the second pole weakly.
+
+The planted fault tests/faults/lut_wrong_axis.patch makes the lookup read its output conductance, body effect and capacitance columns through a wrongly ordered (VSB, VDS) index. The [[fault]] entry lut_wrong_axis runs the agreement test on the patched copy and expects its tolerance report. In a run on a patched copy, six cases missed their DC gain by 44 to 75% and four could no longer be sized to their gain row, which the test reports as well.
+
+## OTA tests
+
+| test | what it checks |
+|---|---|
+| test_agreement_within_tolerance, test_every_case_and_figure_was_compared, test_listed_misses_still_miss | the agreement above |
+| test_infeasible_request_names_its_requirement | each infeasible case stops with its requirement's name and writes nothing |
+| test_broken_requirement_fails, test_missing_requirement_file_fails | missing, garbled, negative, unknown and out-of-range entries |
+| test_xschem_netlist_matches_own_netlist | xschem's netlist of the written schematic against reigm's own, device by device |
+| test_committed_stage_outputs_are_current | sizing/ota.json and xschem/ota.sch against a fresh `reigm size` |
+| test_figures_of_a_one_pole_response | the DC gain, GBW and phase margin measurement on a two-pole response worked out by hand |
