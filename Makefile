@@ -15,7 +15,8 @@ LAYOUTS = $(CELLS:%=build/gds/%.gds)
 EXTRACTED = $(CELLS:%=build/extracted/%.spice)
 
 TABLES = build/tables/sweep.stamp
-REIGM_SOURCES = $(wildcard reigm/*.py reigm/templates/*.j2)
+SWEEP_SOURCES = reigm/sweep.py reigm/kit.py reigm/spice.py reigm/templates/sweep.sp.j2 \
+	reigm/templates/mismatch.sp.j2
 
 .PHONY: all setup tables plots sizing netlists layouts extracted signoff test unit clean
 
@@ -33,7 +34,7 @@ build/setup.stamp: pyproject.toml
 # device tables at tt, ss and ff with the Pelgrom coefficients
 tables: $(TABLES)
 
-$(TABLES): $(REIGM_SOURCES) | setup
+$(TABLES): $(SWEEP_SOURCES) | setup
 	$(REIGM) sweep --out build/tables --jobs $(JOBS)
 	touch $@
 
@@ -44,6 +45,10 @@ plots: $(TABLES)
 # the stage's OTA as reigm sizes it; its schematic and parameter file are committed
 sizing: $(TABLES)
 	$(REIGM) size sizing/ota.toml --params sizing/ota.json --schematic xschem/ota.sch
+
+# schematic and layout of the OTA both come from its parameter file
+xschem/ota.sch: sizing/ota.json | setup
+	$(REIGM) schematic $< $@
 
 netlists: $(NETLISTS)
 

@@ -67,6 +67,10 @@ def run_size(arguments):
     print(f"wrote {params} and {schematic}")
 
 
+def run_schematic(arguments):
+    print(f"wrote {ota.write_schematic(arguments.params, arguments.schematic)}")
+
+
 def run_verify(arguments):
     design = json.loads(Path(arguments.params).read_text())
     schematic = Path(arguments.schematic)
@@ -124,6 +128,11 @@ def parser():
     size_command.add_argument("--params")
     size_command.add_argument("--schematic")
     size_command.set_defaults(run=run_size)
+
+    schematic_command = commands.add_parser("schematic", help="schematic of a parameter file")
+    schematic_command.add_argument("params")
+    schematic_command.add_argument("schematic")
+    schematic_command.set_defaults(run=run_schematic)
 
     verify_command = commands.add_parser("verify", help="predictions against ngspice")
     verify_command.add_argument("params")

@@ -1,4 +1,5 @@
 """Fully differential telescopic cascode OTA with switched-capacitor CMFB."""
+import json
 import math
 import tomllib
 from pathlib import Path
@@ -32,6 +33,9 @@ CHOICES = {
     "switch_length": 0.5,
 }
 VDD_OF_CORNER = {"tt": "typical", "ss": "low", "ff": "high"}
+
+# rows of matched devices: the input pair, cascodes, loads, and the tail with the CMFB sense
+DUMMY_GROUPS = ("M1", "M2", "M3", "M4", "M5")
 
 
 class RequirementError(ValueError):
@@ -140,14 +144,15 @@ def matched_branch(density, unit, limit=8):
     """Feed fingers and diode fingers for a replica diode at a given current density.
 
     The feed delivers whole mirror units, so we take the least current whose
-    density lies within 25% of the device it copies (about 15 mV of VGS at
-    gm/ID 16), or else the closest one.
+    density lies within 50% of the device it copies, or else the closest one.
+    The branch's resistor takes up the VGS difference at the sizing corner, so
+    only its drift over the corners remains.
     """
     best = None
     for feed in range(1, limit + 1):
         diode = max(1, round(feed * unit / (FINGER * density)))
         error = abs(feed * unit / (diode * FINGER * density) - 1)
-        if error <= 0.25:
+        if error <= 0.5:
             return feed, diode
         if best is None or error < best[0]:
             best = (error, feed, diode)
@@ -156,6 +161,11 @@ def matched_branch(density, unit, limit=8):
 
 def fingers(width):
     return max(1, int(round(width / FINGER)))
+
+
+def even(count):
+    """The even finger count at or above count, at least two."""
+    return max(2, 2 * math.ceil(count / 2 - 1e-6))
 
 
 def solve_diode(table, l, vsb, current, width, start=1.0):
@@ -305,8 +315,8 @@ def size(requirement, folder=tables.DEFAULT_FOLDER):
 
 def device(model, width_or_fingers, length, role, fingers_given=False):
     count = width_or_fingers if fingers_given else fingers(width_or_fingers)
-    return {"model": model, "nf": int(count), "w": round(count * FINGER, 3), "l": float(length),
-            "role": role}
+    return {"model": model, "nf": int(count), "finger": FINGER, "w": round(count * FINGER, 3),
+            "l": float(length), "role": role}
 
 
 def build(requirement, core, open_table, lengths=None):
@@ -342,11 +352,15 @@ def build(requirement, core, open_table, lengths=None):
     devices["MB3"] = device(PFET, 1, l4, "VBP diode", True)
     punit = feed_fingers * unit
     vbp = solve_diode(pfet, l4, 0.0, punit, FINGER, load["vgs"])["vgs"]
-    devices["M4"] = device(PFET, max(1, math.ceil(current / punit - 1e-6)), l4, "PMOS load", True)
+    # matched pairs take even finger counts, so that one ABBA row is common centroid
+    devices["M4"] = device(PFET, even(current / punit), l4, "PMOS load", True)
     current = devices["M4"]["nf"] * punit
-    devices["M1"] = device(NFET, current / input_point["id_w"], l1, "input pair")
-    devices["M2"] = device(NFET, current / cascode["id_w"], l2, "NMOS cascode")
-    devices["M3"] = device(PFET, current / pcascode["id_w"], l3, "PMOS cascode")
+    devices["M1"] = device(NFET, even(current / input_point["id_w"] / FINGER), l1, "input pair",
+                           True)
+    devices["M2"] = device(NFET, even(current / cascode["id_w"] / FINGER), l2, "NMOS cascode",
+                           True)
+    devices["M3"] = device(PFET, even(current / pcascode["id_w"] / FINGER), l3, "PMOS cascode",
+                           True)
 
     # split tail: the fixed part mirrors IBIAS, the CMFB sense device takes the rest
     devices["M5"] = device(NFET, max(1, round(current / unit)), lt, "fixed tail", True)
@@ -374,21 +388,18 @@ def build(requirement, core, open_table, lengths=None):
     vcp_current = feed * unit
     feed_current = punit
 
-    # VBREF replica half circuit at 1/ratio of the OTA half
-    ratio = choices["replica_ratio"]
-    devices["M4R"] = device(PFET, max(1, round(devices["M4"]["nf"] / ratio)), l4,
-                            "VBREF replica PMOS load", True)
-    replica_current = devices["M4R"]["nf"] * punit
-    for name, role in (("M1", "input"), ("M2", "NMOS cascode"), ("M3", "PMOS cascode")):
-        devices[name + "R"] = device(devices[name]["model"],
-                                     max(1, round(devices[name]["nf"] * replica_current / current)),
-                                     devices[name]["l"], f"VBREF replica {role}", True)
-    devices["M5R"] = device(NFET, max(1, round(replica_current * fixed_current /
-                                               (2 * current) / unit)),
-                            lt, "VBREF replica fixed tail", True)
-    devices["M6R"] = device(NFET, max(1, round(devices["M6"]["nf"] * replica_current /
-                                               (2 * current))),
-                            lt, "VBREF replica sense", True)
+    # VBREF replica half circuit: the least current whose sense device runs at the
+    # density of M6, since VBREF is that device's VGS and reaches the output one to one
+    sense_density = (2 * current - fixed_current) / devices["M6"]["w"]
+    replica = replica_fingers(devices, current, fixed_current, punit, unit, sense_density,
+                              choices["replica_ratio"])
+    replica_current = replica["M4R"] * punit
+    roles = {"M1R": "input", "M2R": "NMOS cascode", "M3R": "PMOS cascode",
+             "M4R": "PMOS load", "M5R": "fixed tail", "M6R": "sense"}
+    for name, count in replica.items():
+        core_device = devices[name[:-1]]
+        devices[name] = device(core_device["model"], count, core_device["l"],
+                               f"VBREF replica {roles[name]}", True)
 
     # CMFB switches and clock inverters
     ls = choices["switch_length"]
@@ -408,12 +419,16 @@ def build(requirement, core, open_table, lengths=None):
     replica_vgs = solve_diode(nfet, l1, tail, vcmi_current, devices["MV2"]["w"])["vgs"]
     vcn_vgs = solve_diode(nfet, l2, x1, vcn_current, devices["MN2"]["w"])["vgs"]
     vcp_vsg = solve_diode(pfet, l3, choices["load_vsd"], vcp_current, devices["MP2"]["w"])["vgs"]
+    input_vgs = lookup.corner(nfet, l1, choices["input_vds"], tail,
+                              current / devices["M1"]["w"])["vgs"]
+    cascode_vgs = lookup.corner(nfet, l2, vcm - x1, x1, current / devices["M2"]["w"])["vgs"]
+    pcascode_vsg = lookup.corner(pfet, l3, y - vcm, vdd - y, current / devices["M3"]["w"])["vgs"]
     resistors = {
-        "RT": {"resistance": (tail + input_point["vgs"] - replica_vgs) / vcmi_current,
+        "RT": {"resistance": (tail + input_vgs - replica_vgs) / vcmi_current,
                "role": "VCMI replica tail"},
-        "RN": {"resistance": (x1 + cascode["vgs"] - vcn_vgs) / vcn_current,
+        "RN": {"resistance": (x1 + cascode_vgs - vcn_vgs) / vcn_current,
                "role": "VCN cascode node"},
-        "RP": {"resistance": (choices["load_vsd"] + pcascode["vgs"] - vcp_vsg) / vcp_current,
+        "RP": {"resistance": (choices["load_vsd"] + pcascode_vsg - vcp_vsg) / vcp_current,
                "role": "VCP load drop"},
     }
     for resistor in resistors.values():
@@ -422,11 +437,42 @@ def build(requirement, core, open_table, lengths=None):
 
     capacitors = {"CC": mim(requirement["sense_cap"], "CMFB sense"),
                   "CR": mim(requirement["refresh_cap"], "CMFB refresh")}
+    # one dummy finger at each end of the rows of matched devices, tied to its rail
+    dummies = {group: 2 for group in DUMMY_GROUPS}
     return {"name": requirement["name"], "requirement": requirement, "core": core,
             "lengths": lengths, "devices": devices, "resistors": resistors,
-            "capacitors": capacitors,
+            "capacitors": capacitors, "dummies": dummies,
             "bias_currents": {"vbp_feed": feed_current, "vcmi": vcmi_current,
                               "vcn": vcn_current, "vcp": vcp_current, "replica": replica_current}}
+
+
+def replica_fingers(devices, current, fixed_current, punit, unit, sense_density, ratio):
+    """Finger counts of the VBREF half circuit.
+
+    The load takes whole PMOS units and the fixed tail whole NMOS units, so we
+    take the least replica current whose sense device runs within 5% of the
+    OTA's density (about 6 mV of VBREF at gm/ID 8), preferring at most a 1/ratio
+    share of the half current, or else the closest density.
+    """
+    best = None
+    for load in range(1, devices["M4"]["nf"] + 1):
+        replica_current = load * punit
+        for fixed in range(1, int(replica_current / unit) + 1):
+            rest = replica_current - fixed * unit
+            if rest <= 0.2 * replica_current:
+                continue
+            sense = max(1, round(rest / (FINGER * sense_density)))
+            error = abs(rest / (sense * FINGER * sense_density) - 1)
+            share = abs(fixed * unit / replica_current - fixed_current / (2 * current))
+            score = (error > 0.05, replica_current > current / ratio,
+                     replica_current if error <= 0.05 else error, share)
+            if best is None or score < best[0]:
+                best = (score, load, fixed, sense)
+    _, load, fixed, sense = best
+    scale = load * punit / current
+    counts = {name + "R": max(1, round(devices[name]["nf"] * scale)) for name in ("M1", "M2", "M3")}
+    counts.update({"M4R": load, "M5R": fixed, "M6R": sense})
+    return counts
 
 
 def sense_point(nfet, length, tail, choices):
@@ -463,7 +509,7 @@ def choose_lengths(requirement, design, open_table):
     """Cascode and load lengths that meet the gain row at every corner.
 
     The load length sets the current of one load finger, so we try the options
-    in the order of the half current they round up to, then of total length.
+    in the order of the current they round up to, then of total length.
     """
     target = requirement["gain_db"] + requirement["choices"]["gain_margin_db"]
     pfet = open_table(PFET, requirement["sizing_corner"])
@@ -474,7 +520,8 @@ def choose_lengths(requirement, design, open_table):
             unit = mirror_unit(requirement, pfet, l4)
         except lookup.RangeError:
             continue
-        rounded[l4] = round(math.ceil(current / unit - 1e-6) * unit, 12)
+        # both halves, and about four branches of one load finger each
+        rounded[l4] = round(2 * even(current / unit) * unit + 4 * unit, 12)
     options = [(l2, l3, l4) for l2 in kit.LENGTHS for l3 in kit.LENGTHS for l4 in rounded]
     options.sort(key=lambda option: (rounded[option[2]], sum(option), option))
     longest = max(kit.LENGTHS)
@@ -554,6 +601,21 @@ def predict(design, corner, open_table, small_signal_only=False):
                               f"{2 * current * 1e6:.2f} uA")
     m6 = lookup.corner(nfet, l("M6"), tail, 0.0, sense_current / w("M6"))
 
+    # VBREF replica half circuit, whose error reaches the output common mode one to one
+    ry, vbref, rtail = y, m6["vgs"], tail
+    for _ in range(8):
+        replica_current, _ = mirrored(pfet, l("M4R"), vdd - ry, 0.0, vbp, w("M4R"))
+        ry = vcp + lookup.corner(pfet, l("M3R"), ry - vbref, vdd - ry,
+                                 replica_current / w("M3R"))["vgs"]
+        rtail = vcmi - lookup.corner(nfet, l("M1R"), 0.4, rtail,
+                                     replica_current / w("M1R"))["vgs"]
+        replica_fixed, _ = mirrored(nfet, l("M5R"), rtail, 0.0, vbn, w("M5R"))
+        if replica_current <= replica_fixed:
+            raise InfeasibleError(f"CMFB: at {corner} the replica's fixed tail carries all of "
+                                  f"its {replica_current * 1e6:.2f} uA")
+        vbref = lookup.corner(nfet, l("M6R"), rtail, 0.0,
+                              (replica_current - replica_fixed) / w("M6R"))["vgs"]
+
     # small signal
     gm1 = m1["gm_w"] * w("M1")
     ro = {name: 1 / (point["gds_w"] * w(name)) for name, point in
@@ -594,9 +656,11 @@ def predict(design, corner, open_table, small_signal_only=False):
         "current": current, "tail_current": 2 * current, "fixed_tail": fixed_current,
         "sense_tail": sense_current,
         "bias_current": feed_current + vcmi_current + vcn_current + vcp_current,
-        "replica_current": design["bias_currents"]["replica"] * current / design["core"]["current"],
+        "replica_current": replica_current,
+        "ocm_v": vcm + m6["vgs"] - vbref,
         "nodes": {"vbn": vbn, "vbp": vdd - vbp, "vcmi": vcmi, "vcn": vcn, "vcp": vcp,
-                  "tail": tail, "x1": x1, "y": y, "vctrl": m6["vgs"]},
+                  "tail": tail, "x1": x1, "y": y, "vctrl": m6["vgs"], "vbref": vbref,
+                  "replica_tail": rtail},
         "saturation": {
             "M1": x1 - tail - m1["vdsat"], "M2": requirement["swing_low"] - x1 - m2["vdsat"],
             "M3": y - requirement["swing_high"] - m3["vdsat"], "M4": vdd - y - m4["vdsat"],
@@ -647,7 +711,8 @@ def circuit(design):
         # copy (mult) of the 2 um device that the tables were swept at.
         instances.append(Instance(f"X{name}", spec["model"],
                                   {"D": drain, "G": gate, "S": source, "B": body},
-                                  {"W": FINGER, "L": spec["l"], "nf": 1, "mult": spec["nf"]}))
+                                  {"W": spec["finger"], "L": spec["l"], "nf": 1,
+                                   "mult": spec["nf"]}))
 
     # core: side A carries INP and drives OUTN, side B carries INN and drives OUTP
     for side, gate, output in (("A", "INP", "OUTN"), ("B", "INN", "OUTP")):
@@ -702,6 +767,15 @@ def circuit(design):
     mos("I1P", "I1P", "P1B", "P1", "VDD")
     mos("I2N", "I2N", "P2B", "P2", "VSS")
     mos("I2P", "I2P", "P2B", "P2", "VDD")
+
+    # dummies, every terminal on the rail
+    for group, count in design["dummies"].items():
+        spec = devices[group]
+        rail = "VSS" if spec["model"] == NFET else "VDD"
+        for k in range(count):
+            instances.append(Instance(f"XD{group}_{k + 1}", spec["model"],
+                                      {"D": rail, "G": rail, "S": rail, "B": rail},
+                                      {"W": spec["finger"], "L": spec["l"], "nf": 1, "mult": 1}))
     return instances
 
 
@@ -725,22 +799,35 @@ def parameters(design):
         "name": design["name"], "sizing_corner": requirement["sizing_corner"],
         "requirement": requirement, "core": design["core"], "lengths": design["lengths"],
         "devices": design["devices"], "resistors": design["resistors"],
-        "capacitors": design["capacitors"], "bias_currents": design["bias_currents"],
+        "capacitors": design["capacitors"], "dummies": design["dummies"],
+        "bias_currents": design["bias_currents"],
         "predictions": design["predictions"],
     })
 
 
 def write(design, params_path, schematic_path):
-    """Writes the parameter file, the schematic and its symbol."""
-    import json
+    """Writes the parameter file, then the schematic and its symbol from it."""
+    params_path, schematic_path = Path(params_path), Path(schematic_path)
+    params_path.parent.mkdir(parents=True, exist_ok=True)
+    params_path.write_text(json.dumps(parameters(design), indent=1) + "\n")
+    write_schematic(params_path, schematic_path)
+    return params_path, schematic_path
 
+
+def write_schematic(params_path, schematic_path):
+    """The schematic and symbol of a parameter file, the one source of schematic and layout."""
     from . import schematic
 
     params_path, schematic_path = Path(params_path), Path(schematic_path)
-    params_path.parent.mkdir(parents=True, exist_ok=True)
+    try:
+        design = json.loads(params_path.read_text())
+        for key in ("name", "generator", "devices", "resistors", "capacitors", "dummies"):
+            design[key]
+    except (OSError, json.JSONDecodeError, KeyError, TypeError) as error:
+        raise RequirementError(f"parameter file {params_path} cannot be read: {error}") from None
     schematic_path.parent.mkdir(parents=True, exist_ok=True)
-    params_path.write_text(json.dumps(parameters(design), indent=1) + "\n")
-    notes = [f"Written by reigm size from {design['requirement']['path']}; do not edit."]
+    notes = [f"Written by reigm schematic from {params_path.name}, which {design['generator']} "
+             f"wrote; do not edit."]
     schematic.write_schematic(schematic_path, design["name"], PORTS, circuit(design), notes)
     schematic.write_symbol(schematic_path.with_suffix(".sym"), design["name"], PORTS)
-    return params_path, schematic_path
+    return schematic_path

@@ -16,47 +16,47 @@ C {devices/iopin.sym} -200 20 0 0 {name=p9 lab=CMFB}
 C {devices/opin.sym} -200 60 0 0 {name=p10 lab=VCMI}
 C {devices/opin.sym} -200 100 0 0 {name=p11 lab=OUTP}
 C {devices/opin.sym} -200 140 0 0 {name=p12 lab=OUTN}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 100 -200 0 0 {name=M1A model=nfet_g5v0d10v5 W=2 L=0.6 nf=1 mult=9 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 100 -200 0 0 {name=M1A model=nfet_g5v0d10v5 W=2 L=0.6 nf=1 mult=12 spiceprefix=X}
 C {devices/lab_pin.sym} 120 -230 0 1 {name=l1 sig_type=std_logic lab=XA}
 C {devices/lab_pin.sym} 80 -200 0 0 {name=l2 sig_type=std_logic lab=INP}
 C {devices/lab_pin.sym} 120 -170 0 1 {name=l3 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 120 -200 0 1 {name=l4 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 -200 0 0 {name=M2A model=nfet_g5v0d10v5 W=2 L=1 nf=1 mult=6 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 -200 0 0 {name=M2A model=nfet_g5v0d10v5 W=2 L=1 nf=1 mult=8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 -230 0 1 {name=l5 sig_type=std_logic lab=OUTN}
 C {devices/lab_pin.sym} 280 -200 0 0 {name=l6 sig_type=std_logic lab=VCN}
 C {devices/lab_pin.sym} 320 -170 0 1 {name=l7 sig_type=std_logic lab=XA}
 C {devices/lab_pin.sym} 320 -200 0 1 {name=l8 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 500 -200 0 0 {name=M3A model=pfet_g5v0d10v5 W=2 L=0.8 nf=1 mult=6 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 500 -200 0 0 {name=M3A model=pfet_g5v0d10v5 W=2 L=0.8 nf=1 mult=8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 -170 0 1 {name=l9 sig_type=std_logic lab=OUTN}
 C {devices/lab_pin.sym} 480 -200 0 0 {name=l10 sig_type=std_logic lab=VCP}
 C {devices/lab_pin.sym} 520 -230 0 1 {name=l11 sig_type=std_logic lab=YA}
 C {devices/lab_pin.sym} 520 -200 0 1 {name=l12 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 700 -200 0 0 {name=M4A model=pfet_g5v0d10v5 W=2 L=1.5 nf=1 mult=11 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 700 -200 0 0 {name=M4A model=pfet_g5v0d10v5 W=2 L=1.5 nf=1 mult=12 spiceprefix=X}
 C {devices/lab_pin.sym} 720 -170 0 1 {name=l13 sig_type=std_logic lab=YA}
 C {devices/lab_pin.sym} 680 -200 0 0 {name=l14 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 720 -230 0 1 {name=l15 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 720 -200 0 1 {name=l16 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 -200 0 0 {name=M1B model=nfet_g5v0d10v5 W=2 L=0.6 nf=1 mult=9 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 -200 0 0 {name=M1B model=nfet_g5v0d10v5 W=2 L=0.6 nf=1 mult=12 spiceprefix=X}
 C {devices/lab_pin.sym} 920 -230 0 1 {name=l17 sig_type=std_logic lab=XB}
 C {devices/lab_pin.sym} 880 -200 0 0 {name=l18 sig_type=std_logic lab=INN}
 C {devices/lab_pin.sym} 920 -170 0 1 {name=l19 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 920 -200 0 1 {name=l20 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1100 -200 0 0 {name=M2B model=nfet_g5v0d10v5 W=2 L=1 nf=1 mult=6 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1100 -200 0 0 {name=M2B model=nfet_g5v0d10v5 W=2 L=1 nf=1 mult=8 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 -230 0 1 {name=l21 sig_type=std_logic lab=OUTP}
 C {devices/lab_pin.sym} 1080 -200 0 0 {name=l22 sig_type=std_logic lab=VCN}
 C {devices/lab_pin.sym} 1120 -170 0 1 {name=l23 sig_type=std_logic lab=XB}
 C {devices/lab_pin.sym} 1120 -200 0 1 {name=l24 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 100 0 0 0 {name=M3B model=pfet_g5v0d10v5 W=2 L=0.8 nf=1 mult=6 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 100 0 0 0 {name=M3B model=pfet_g5v0d10v5 W=2 L=0.8 nf=1 mult=8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 30 0 1 {name=l25 sig_type=std_logic lab=OUTP}
 C {devices/lab_pin.sym} 80 0 0 0 {name=l26 sig_type=std_logic lab=VCP}
 C {devices/lab_pin.sym} 120 -30 0 1 {name=l27 sig_type=std_logic lab=YB}
 C {devices/lab_pin.sym} 120 0 0 1 {name=l28 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 0 0 0 {name=M4B model=pfet_g5v0d10v5 W=2 L=1.5 nf=1 mult=11 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 0 0 0 {name=M4B model=pfet_g5v0d10v5 W=2 L=1.5 nf=1 mult=12 spiceprefix=X}
 C {devices/lab_pin.sym} 320 30 0 1 {name=l29 sig_type=std_logic lab=YB}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l30 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 320 -30 0 1 {name=l31 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 320 0 0 1 {name=l32 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 500 0 0 0 {name=M5 model=nfet_g5v0d10v5 W=2 L=4 nf=1 mult=11 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 500 0 0 0 {name=M5 model=nfet_g5v0d10v5 W=2 L=4 nf=1 mult=12 spiceprefix=X}
 C {devices/lab_pin.sym} 520 -30 0 1 {name=l33 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 480 0 0 0 {name=l34 sig_type=std_logic lab=IBIAS}
 C {devices/lab_pin.sym} 520 30 0 1 {name=l35 sig_type=std_logic lab=VSS}
@@ -91,7 +91,7 @@ C {devices/lab_pin.sym} 520 170 0 1 {name=l57 sig_type=std_logic lab=VCMI}
 C {devices/lab_pin.sym} 480 200 0 0 {name=l58 sig_type=std_logic lab=VCMI}
 C {devices/lab_pin.sym} 520 230 0 1 {name=l59 sig_type=std_logic lab=NRT}
 C {devices/lab_pin.sym} 520 200 0 1 {name=l60 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 700 200 0 0 {name=MN1 model=pfet_g5v0d10v5 W=2 L=1.5 nf=1 mult=2 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 700 200 0 0 {name=MN1 model=pfet_g5v0d10v5 W=2 L=1.5 nf=1 mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 720 230 0 1 {name=l61 sig_type=std_logic lab=VCN}
 C {devices/lab_pin.sym} 680 200 0 0 {name=l62 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 720 170 0 1 {name=l63 sig_type=std_logic lab=VDD}
@@ -101,7 +101,7 @@ C {devices/lab_pin.sym} 920 170 0 1 {name=l65 sig_type=std_logic lab=VCN}
 C {devices/lab_pin.sym} 880 200 0 0 {name=l66 sig_type=std_logic lab=VCN}
 C {devices/lab_pin.sym} 920 230 0 1 {name=l67 sig_type=std_logic lab=NRN}
 C {devices/lab_pin.sym} 920 200 0 1 {name=l68 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1100 200 0 0 {name=MP1 model=nfet_g5v0d10v5 W=2 L=4 nf=1 mult=2 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1100 200 0 0 {name=MP1 model=nfet_g5v0d10v5 W=2 L=4 nf=1 mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 170 0 1 {name=l69 sig_type=std_logic lab=VCP}
 C {devices/lab_pin.sym} 1080 200 0 0 {name=l70 sig_type=std_logic lab=IBIAS}
 C {devices/lab_pin.sym} 1120 230 0 1 {name=l71 sig_type=std_logic lab=VSS}
@@ -111,186 +111,272 @@ C {devices/lab_pin.sym} 120 430 0 1 {name=l73 sig_type=std_logic lab=VCP}
 C {devices/lab_pin.sym} 80 400 0 0 {name=l74 sig_type=std_logic lab=VCP}
 C {devices/lab_pin.sym} 120 370 0 1 {name=l75 sig_type=std_logic lab=NRP}
 C {devices/lab_pin.sym} 120 400 0 1 {name=l76 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 300 400 0 0 {name=RT1 model=res_xhigh_po_0p69 L=34.29 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 300 400 0 0 {name=RT1 model=res_xhigh_po_0p69 L=39.74 mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 430 0 0 {name=l77 sig_type=std_logic lab=RT_1}
 C {devices/lab_pin.sym} 300 370 0 0 {name=l78 sig_type=std_logic lab=NRT}
 C {devices/lab_pin.sym} 280 400 0 0 {name=l79 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 500 400 0 0 {name=RT2 model=res_xhigh_po_0p69 L=34.29 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 500 400 0 0 {name=RT2 model=res_xhigh_po_0p69 L=39.74 mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 500 430 0 0 {name=l80 sig_type=std_logic lab=RT_2}
 C {devices/lab_pin.sym} 500 370 0 0 {name=l81 sig_type=std_logic lab=RT_1}
 C {devices/lab_pin.sym} 480 400 0 0 {name=l82 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 700 400 0 0 {name=RT3 model=res_xhigh_po_0p69 L=34.29 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 700 400 0 0 {name=RT3 model=res_xhigh_po_0p69 L=39.74 mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 700 430 0 0 {name=l83 sig_type=std_logic lab=RT_3}
 C {devices/lab_pin.sym} 700 370 0 0 {name=l84 sig_type=std_logic lab=RT_2}
 C {devices/lab_pin.sym} 680 400 0 0 {name=l85 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 900 400 0 0 {name=RT4 model=res_xhigh_po_0p69 L=34.29 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 900 400 0 0 {name=RT4 model=res_xhigh_po_0p69 L=39.74 mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 900 430 0 0 {name=l86 sig_type=std_logic lab=RT_4}
 C {devices/lab_pin.sym} 900 370 0 0 {name=l87 sig_type=std_logic lab=RT_3}
 C {devices/lab_pin.sym} 880 400 0 0 {name=l88 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1100 400 0 0 {name=RT5 model=res_xhigh_po_0p69 L=34.29 mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1100 430 0 0 {name=l89 sig_type=std_logic lab=RT_5}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1100 400 0 0 {name=RT5 model=res_xhigh_po_0p69 L=39.74 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1100 430 0 0 {name=l89 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1100 370 0 0 {name=l90 sig_type=std_logic lab=RT_4}
 C {devices/lab_pin.sym} 1080 400 0 0 {name=l91 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 100 600 0 0 {name=RT6 model=res_xhigh_po_0p69 L=34.29 mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 100 630 0 0 {name=l92 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 100 570 0 0 {name=l93 sig_type=std_logic lab=RT_5}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 100 600 0 0 {name=RN1 model=res_xhigh_po_0p69 L=38.42 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 100 630 0 0 {name=l92 sig_type=std_logic lab=RN_1}
+C {devices/lab_pin.sym} 100 570 0 0 {name=l93 sig_type=std_logic lab=NRN}
 C {devices/lab_pin.sym} 80 600 0 0 {name=l94 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 300 600 0 0 {name=RN1 model=res_xhigh_po_0p69 L=36.74 mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 300 630 0 0 {name=l95 sig_type=std_logic lab=RN_1}
-C {devices/lab_pin.sym} 300 570 0 0 {name=l96 sig_type=std_logic lab=NRN}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 300 600 0 0 {name=RN2 model=res_xhigh_po_0p69 L=38.42 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 300 630 0 0 {name=l95 sig_type=std_logic lab=RN_2}
+C {devices/lab_pin.sym} 300 570 0 0 {name=l96 sig_type=std_logic lab=RN_1}
 C {devices/lab_pin.sym} 280 600 0 0 {name=l97 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 500 600 0 0 {name=RN2 model=res_xhigh_po_0p69 L=36.74 mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 500 630 0 0 {name=l98 sig_type=std_logic lab=RN_2}
-C {devices/lab_pin.sym} 500 570 0 0 {name=l99 sig_type=std_logic lab=RN_1}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 500 600 0 0 {name=RN3 model=res_xhigh_po_0p69 L=38.42 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 500 630 0 0 {name=l98 sig_type=std_logic lab=RN_3}
+C {devices/lab_pin.sym} 500 570 0 0 {name=l99 sig_type=std_logic lab=RN_2}
 C {devices/lab_pin.sym} 480 600 0 0 {name=l100 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 700 600 0 0 {name=RN3 model=res_xhigh_po_0p69 L=36.74 mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 700 630 0 0 {name=l101 sig_type=std_logic lab=RN_3}
-C {devices/lab_pin.sym} 700 570 0 0 {name=l102 sig_type=std_logic lab=RN_2}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 700 600 0 0 {name=RN4 model=res_xhigh_po_0p69 L=38.42 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 700 630 0 0 {name=l101 sig_type=std_logic lab=RN_4}
+C {devices/lab_pin.sym} 700 570 0 0 {name=l102 sig_type=std_logic lab=RN_3}
 C {devices/lab_pin.sym} 680 600 0 0 {name=l103 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 900 600 0 0 {name=RN4 model=res_xhigh_po_0p69 L=36.74 mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 900 630 0 0 {name=l104 sig_type=std_logic lab=RN_4}
-C {devices/lab_pin.sym} 900 570 0 0 {name=l105 sig_type=std_logic lab=RN_3}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 900 600 0 0 {name=RN5 model=res_xhigh_po_0p69 L=38.42 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 900 630 0 0 {name=l104 sig_type=std_logic lab=RN_5}
+C {devices/lab_pin.sym} 900 570 0 0 {name=l105 sig_type=std_logic lab=RN_4}
 C {devices/lab_pin.sym} 880 600 0 0 {name=l106 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1100 600 0 0 {name=RN5 model=res_xhigh_po_0p69 L=36.74 mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1100 630 0 0 {name=l107 sig_type=std_logic lab=RN_5}
-C {devices/lab_pin.sym} 1100 570 0 0 {name=l108 sig_type=std_logic lab=RN_4}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1100 600 0 0 {name=RN6 model=res_xhigh_po_0p69 L=38.42 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1100 630 0 0 {name=l107 sig_type=std_logic lab=RN_6}
+C {devices/lab_pin.sym} 1100 570 0 0 {name=l108 sig_type=std_logic lab=RN_5}
 C {devices/lab_pin.sym} 1080 600 0 0 {name=l109 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 100 800 0 0 {name=RN6 model=res_xhigh_po_0p69 L=36.74 mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 100 830 0 0 {name=l110 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 100 770 0 0 {name=l111 sig_type=std_logic lab=RN_5}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 100 800 0 0 {name=RN7 model=res_xhigh_po_0p69 L=38.42 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 100 830 0 0 {name=l110 sig_type=std_logic lab=RN_7}
+C {devices/lab_pin.sym} 100 770 0 0 {name=l111 sig_type=std_logic lab=RN_6}
 C {devices/lab_pin.sym} 80 800 0 0 {name=l112 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 300 800 0 0 {name=RP1 model=res_xhigh_po_0p69 L=36.19 mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 300 830 0 0 {name=l113 sig_type=std_logic lab=RP_1}
-C {devices/lab_pin.sym} 300 770 0 0 {name=l114 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 300 800 0 0 {name=RN8 model=res_xhigh_po_0p69 L=38.42 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 300 830 0 0 {name=l113 sig_type=std_logic lab=RN_8}
+C {devices/lab_pin.sym} 300 770 0 0 {name=l114 sig_type=std_logic lab=RN_7}
 C {devices/lab_pin.sym} 280 800 0 0 {name=l115 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 500 800 0 0 {name=RP2 model=res_xhigh_po_0p69 L=36.19 mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 500 830 0 0 {name=l116 sig_type=std_logic lab=RP_2}
-C {devices/lab_pin.sym} 500 770 0 0 {name=l117 sig_type=std_logic lab=RP_1}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 500 800 0 0 {name=RN9 model=res_xhigh_po_0p69 L=38.42 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 500 830 0 0 {name=l116 sig_type=std_logic lab=RN_9}
+C {devices/lab_pin.sym} 500 770 0 0 {name=l117 sig_type=std_logic lab=RN_8}
 C {devices/lab_pin.sym} 480 800 0 0 {name=l118 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 700 800 0 0 {name=RP3 model=res_xhigh_po_0p69 L=36.19 mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 700 830 0 0 {name=l119 sig_type=std_logic lab=NRP}
-C {devices/lab_pin.sym} 700 770 0 0 {name=l120 sig_type=std_logic lab=RP_2}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 700 800 0 0 {name=RN10 model=res_xhigh_po_0p69 L=38.42 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 700 830 0 0 {name=l119 sig_type=std_logic lab=RN_10}
+C {devices/lab_pin.sym} 700 770 0 0 {name=l120 sig_type=std_logic lab=RN_9}
 C {devices/lab_pin.sym} 680 800 0 0 {name=l121 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 800 0 0 {name=M4R model=pfet_g5v0d10v5 W=2 L=1.5 nf=1 mult=3 spiceprefix=X}
-C {devices/lab_pin.sym} 920 830 0 1 {name=l122 sig_type=std_logic lab=RY}
-C {devices/lab_pin.sym} 880 800 0 0 {name=l123 sig_type=std_logic lab=VBP}
-C {devices/lab_pin.sym} 920 770 0 1 {name=l124 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 920 800 0 1 {name=l125 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1100 800 0 0 {name=M3R model=pfet_g5v0d10v5 W=2 L=0.8 nf=1 mult=2 spiceprefix=X}
-C {devices/lab_pin.sym} 1120 830 0 1 {name=l126 sig_type=std_logic lab=VBREF}
-C {devices/lab_pin.sym} 1080 800 0 0 {name=l127 sig_type=std_logic lab=VCP}
-C {devices/lab_pin.sym} 1120 770 0 1 {name=l128 sig_type=std_logic lab=RY}
-C {devices/lab_pin.sym} 1120 800 0 1 {name=l129 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 100 1000 0 0 {name=M2R model=nfet_g5v0d10v5 W=2 L=1 nf=1 mult=2 spiceprefix=X}
-C {devices/lab_pin.sym} 120 970 0 1 {name=l130 sig_type=std_logic lab=VBREF}
-C {devices/lab_pin.sym} 80 1000 0 0 {name=l131 sig_type=std_logic lab=VCN}
-C {devices/lab_pin.sym} 120 1030 0 1 {name=l132 sig_type=std_logic lab=RX}
-C {devices/lab_pin.sym} 120 1000 0 1 {name=l133 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 1000 0 0 {name=M1R model=nfet_g5v0d10v5 W=2 L=0.6 nf=1 mult=2 spiceprefix=X}
-C {devices/lab_pin.sym} 320 970 0 1 {name=l134 sig_type=std_logic lab=RX}
-C {devices/lab_pin.sym} 280 1000 0 0 {name=l135 sig_type=std_logic lab=VCMI}
-C {devices/lab_pin.sym} 320 1030 0 1 {name=l136 sig_type=std_logic lab=RTAIL}
-C {devices/lab_pin.sym} 320 1000 0 1 {name=l137 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 500 1000 0 0 {name=M5R model=nfet_g5v0d10v5 W=2 L=4 nf=1 mult=2 spiceprefix=X}
-C {devices/lab_pin.sym} 520 970 0 1 {name=l138 sig_type=std_logic lab=RTAIL}
-C {devices/lab_pin.sym} 480 1000 0 0 {name=l139 sig_type=std_logic lab=IBIAS}
-C {devices/lab_pin.sym} 520 1030 0 1 {name=l140 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 520 1000 0 1 {name=l141 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 700 1000 0 0 {name=M6R model=nfet_g5v0d10v5 W=2 L=4 nf=1 mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 720 970 0 1 {name=l142 sig_type=std_logic lab=RTAIL}
-C {devices/lab_pin.sym} 680 1000 0 0 {name=l143 sig_type=std_logic lab=VBREF}
-C {devices/lab_pin.sym} 720 1030 0 1 {name=l144 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 720 1000 0 1 {name=l145 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 1000 0 0 {name=CCA model=cap_mim_m3_1 W=4.85 L=4.85 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 900 970 0 0 {name=l146 sig_type=std_logic lab=CMFB}
-C {devices/lab_pin.sym} 900 1030 0 0 {name=l147 sig_type=std_logic lab=OUTN}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 1000 0 0 {name=CRA model=cap_mim_m3_1 W=4.85 L=4.85 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1100 970 0 0 {name=l148 sig_type=std_logic lab=CRA_B}
-C {devices/lab_pin.sym} 1100 1030 0 0 {name=l149 sig_type=std_logic lab=CRA_T}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 100 1200 0 0 {name=S1TNA model=nfet_g5v0d10v5 W=2 L=0.5 nf=1 mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 120 1170 0 1 {name=l150 sig_type=std_logic lab=CRA_T}
-C {devices/lab_pin.sym} 80 1200 0 0 {name=l151 sig_type=std_logic lab=P1}
-C {devices/lab_pin.sym} 120 1230 0 1 {name=l152 sig_type=std_logic lab=VCM}
-C {devices/lab_pin.sym} 120 1200 0 1 {name=l153 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 1200 0 0 {name=S1TPA model=pfet_g5v0d10v5 W=2 L=0.5 nf=1 mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 320 1230 0 1 {name=l154 sig_type=std_logic lab=CRA_T}
-C {devices/lab_pin.sym} 280 1200 0 0 {name=l155 sig_type=std_logic lab=P1B}
-C {devices/lab_pin.sym} 320 1170 0 1 {name=l156 sig_type=std_logic lab=VCM}
-C {devices/lab_pin.sym} 320 1200 0 1 {name=l157 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 500 1200 0 0 {name=S1BA model=nfet_g5v0d10v5 W=2 L=0.5 nf=1 mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 520 1170 0 1 {name=l158 sig_type=std_logic lab=CRA_B}
-C {devices/lab_pin.sym} 480 1200 0 0 {name=l159 sig_type=std_logic lab=P1}
-C {devices/lab_pin.sym} 520 1230 0 1 {name=l160 sig_type=std_logic lab=VBREF}
-C {devices/lab_pin.sym} 520 1200 0 1 {name=l161 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 700 1200 0 0 {name=S2TNA model=nfet_g5v0d10v5 W=2 L=0.5 nf=1 mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 720 1170 0 1 {name=l162 sig_type=std_logic lab=CRA_T}
-C {devices/lab_pin.sym} 680 1200 0 0 {name=l163 sig_type=std_logic lab=P2}
-C {devices/lab_pin.sym} 720 1230 0 1 {name=l164 sig_type=std_logic lab=OUTN}
-C {devices/lab_pin.sym} 720 1200 0 1 {name=l165 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 1200 0 0 {name=S2TPA model=pfet_g5v0d10v5 W=2 L=0.5 nf=1 mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 920 1230 0 1 {name=l166 sig_type=std_logic lab=CRA_T}
-C {devices/lab_pin.sym} 880 1200 0 0 {name=l167 sig_type=std_logic lab=P2B}
-C {devices/lab_pin.sym} 920 1170 0 1 {name=l168 sig_type=std_logic lab=OUTN}
-C {devices/lab_pin.sym} 920 1200 0 1 {name=l169 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1100 1200 0 0 {name=S2BA model=nfet_g5v0d10v5 W=2 L=0.5 nf=1 mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1120 1170 0 1 {name=l170 sig_type=std_logic lab=CRA_B}
-C {devices/lab_pin.sym} 1080 1200 0 0 {name=l171 sig_type=std_logic lab=P2}
-C {devices/lab_pin.sym} 1120 1230 0 1 {name=l172 sig_type=std_logic lab=CMFB}
-C {devices/lab_pin.sym} 1120 1200 0 1 {name=l173 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 1400 0 0 {name=CCB model=cap_mim_m3_1 W=4.85 L=4.85 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 100 1370 0 0 {name=l174 sig_type=std_logic lab=CMFB}
-C {devices/lab_pin.sym} 100 1430 0 0 {name=l175 sig_type=std_logic lab=OUTP}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1400 0 0 {name=CRB model=cap_mim_m3_1 W=4.85 L=4.85 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 300 1370 0 0 {name=l176 sig_type=std_logic lab=CRB_B}
-C {devices/lab_pin.sym} 300 1430 0 0 {name=l177 sig_type=std_logic lab=CRB_T}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 500 1400 0 0 {name=S1TNB model=nfet_g5v0d10v5 W=2 L=0.5 nf=1 mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 520 1370 0 1 {name=l178 sig_type=std_logic lab=CRB_T}
-C {devices/lab_pin.sym} 480 1400 0 0 {name=l179 sig_type=std_logic lab=P1}
-C {devices/lab_pin.sym} 520 1430 0 1 {name=l180 sig_type=std_logic lab=VCM}
-C {devices/lab_pin.sym} 520 1400 0 1 {name=l181 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 700 1400 0 0 {name=S1TPB model=pfet_g5v0d10v5 W=2 L=0.5 nf=1 mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 720 1430 0 1 {name=l182 sig_type=std_logic lab=CRB_T}
-C {devices/lab_pin.sym} 680 1400 0 0 {name=l183 sig_type=std_logic lab=P1B}
-C {devices/lab_pin.sym} 720 1370 0 1 {name=l184 sig_type=std_logic lab=VCM}
-C {devices/lab_pin.sym} 720 1400 0 1 {name=l185 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 1400 0 0 {name=S1BB model=nfet_g5v0d10v5 W=2 L=0.5 nf=1 mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 920 1370 0 1 {name=l186 sig_type=std_logic lab=CRB_B}
-C {devices/lab_pin.sym} 880 1400 0 0 {name=l187 sig_type=std_logic lab=P1}
-C {devices/lab_pin.sym} 920 1430 0 1 {name=l188 sig_type=std_logic lab=VBREF}
-C {devices/lab_pin.sym} 920 1400 0 1 {name=l189 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1100 1400 0 0 {name=S2TNB model=nfet_g5v0d10v5 W=2 L=0.5 nf=1 mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1120 1370 0 1 {name=l190 sig_type=std_logic lab=CRB_T}
-C {devices/lab_pin.sym} 1080 1400 0 0 {name=l191 sig_type=std_logic lab=P2}
-C {devices/lab_pin.sym} 1120 1430 0 1 {name=l192 sig_type=std_logic lab=OUTP}
-C {devices/lab_pin.sym} 1120 1400 0 1 {name=l193 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 100 1600 0 0 {name=S2TPB model=pfet_g5v0d10v5 W=2 L=0.5 nf=1 mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 120 1630 0 1 {name=l194 sig_type=std_logic lab=CRB_T}
-C {devices/lab_pin.sym} 80 1600 0 0 {name=l195 sig_type=std_logic lab=P2B}
-C {devices/lab_pin.sym} 120 1570 0 1 {name=l196 sig_type=std_logic lab=OUTP}
-C {devices/lab_pin.sym} 120 1600 0 1 {name=l197 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 1600 0 0 {name=S2BB model=nfet_g5v0d10v5 W=2 L=0.5 nf=1 mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 320 1570 0 1 {name=l198 sig_type=std_logic lab=CRB_B}
-C {devices/lab_pin.sym} 280 1600 0 0 {name=l199 sig_type=std_logic lab=P2}
-C {devices/lab_pin.sym} 320 1630 0 1 {name=l200 sig_type=std_logic lab=CMFB}
-C {devices/lab_pin.sym} 320 1600 0 1 {name=l201 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 500 1600 0 0 {name=I1N model=nfet_g5v0d10v5 W=2 L=0.5 nf=1 mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 520 1570 0 1 {name=l202 sig_type=std_logic lab=P1B}
-C {devices/lab_pin.sym} 480 1600 0 0 {name=l203 sig_type=std_logic lab=P1}
-C {devices/lab_pin.sym} 520 1630 0 1 {name=l204 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 520 1600 0 1 {name=l205 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 700 1600 0 0 {name=I1P model=pfet_g5v0d10v5 W=2 L=0.5 nf=1 mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 720 1630 0 1 {name=l206 sig_type=std_logic lab=P1B}
-C {devices/lab_pin.sym} 680 1600 0 0 {name=l207 sig_type=std_logic lab=P1}
-C {devices/lab_pin.sym} 720 1570 0 1 {name=l208 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 720 1600 0 1 {name=l209 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 1600 0 0 {name=I2N model=nfet_g5v0d10v5 W=2 L=0.5 nf=1 mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 920 1570 0 1 {name=l210 sig_type=std_logic lab=P2B}
-C {devices/lab_pin.sym} 880 1600 0 0 {name=l211 sig_type=std_logic lab=P2}
-C {devices/lab_pin.sym} 920 1630 0 1 {name=l212 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 920 1600 0 1 {name=l213 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1100 1600 0 0 {name=I2P model=pfet_g5v0d10v5 W=2 L=0.5 nf=1 mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1120 1630 0 1 {name=l214 sig_type=std_logic lab=P2B}
-C {devices/lab_pin.sym} 1080 1600 0 0 {name=l215 sig_type=std_logic lab=P2}
-C {devices/lab_pin.sym} 1120 1570 0 1 {name=l216 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1120 1600 0 1 {name=l217 sig_type=std_logic lab=VDD}
-T {Written by reigm size from sizing/ota.toml; do not edit.} 100 1750 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 900 800 0 0 {name=RN11 model=res_xhigh_po_0p69 L=38.42 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 900 830 0 0 {name=l122 sig_type=std_logic lab=RN_11}
+C {devices/lab_pin.sym} 900 770 0 0 {name=l123 sig_type=std_logic lab=RN_10}
+C {devices/lab_pin.sym} 880 800 0 0 {name=l124 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1100 800 0 0 {name=RN12 model=res_xhigh_po_0p69 L=38.42 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1100 830 0 0 {name=l125 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1100 770 0 0 {name=l126 sig_type=std_logic lab=RN_11}
+C {devices/lab_pin.sym} 1080 800 0 0 {name=l127 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 100 1000 0 0 {name=RP1 model=res_xhigh_po_0p69 L=34.53 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 100 1030 0 0 {name=l128 sig_type=std_logic lab=RP_1}
+C {devices/lab_pin.sym} 100 970 0 0 {name=l129 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 80 1000 0 0 {name=l130 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 300 1000 0 0 {name=RP2 model=res_xhigh_po_0p69 L=34.53 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 300 1030 0 0 {name=l131 sig_type=std_logic lab=RP_2}
+C {devices/lab_pin.sym} 300 970 0 0 {name=l132 sig_type=std_logic lab=RP_1}
+C {devices/lab_pin.sym} 280 1000 0 0 {name=l133 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 500 1000 0 0 {name=RP3 model=res_xhigh_po_0p69 L=34.53 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 500 1030 0 0 {name=l134 sig_type=std_logic lab=RP_3}
+C {devices/lab_pin.sym} 500 970 0 0 {name=l135 sig_type=std_logic lab=RP_2}
+C {devices/lab_pin.sym} 480 1000 0 0 {name=l136 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 700 1000 0 0 {name=RP4 model=res_xhigh_po_0p69 L=34.53 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 700 1030 0 0 {name=l137 sig_type=std_logic lab=RP_4}
+C {devices/lab_pin.sym} 700 970 0 0 {name=l138 sig_type=std_logic lab=RP_3}
+C {devices/lab_pin.sym} 680 1000 0 0 {name=l139 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 900 1000 0 0 {name=RP5 model=res_xhigh_po_0p69 L=34.53 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 900 1030 0 0 {name=l140 sig_type=std_logic lab=RP_5}
+C {devices/lab_pin.sym} 900 970 0 0 {name=l141 sig_type=std_logic lab=RP_4}
+C {devices/lab_pin.sym} 880 1000 0 0 {name=l142 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1100 1000 0 0 {name=RP6 model=res_xhigh_po_0p69 L=34.53 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1100 1030 0 0 {name=l143 sig_type=std_logic lab=RP_6}
+C {devices/lab_pin.sym} 1100 970 0 0 {name=l144 sig_type=std_logic lab=RP_5}
+C {devices/lab_pin.sym} 1080 1000 0 0 {name=l145 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 100 1200 0 0 {name=RP7 model=res_xhigh_po_0p69 L=34.53 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 100 1230 0 0 {name=l146 sig_type=std_logic lab=NRP}
+C {devices/lab_pin.sym} 100 1170 0 0 {name=l147 sig_type=std_logic lab=RP_6}
+C {devices/lab_pin.sym} 80 1200 0 0 {name=l148 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 1200 0 0 {name=M4R model=pfet_g5v0d10v5 W=2 L=1.5 nf=1 mult=6 spiceprefix=X}
+C {devices/lab_pin.sym} 320 1230 0 1 {name=l149 sig_type=std_logic lab=RY}
+C {devices/lab_pin.sym} 280 1200 0 0 {name=l150 sig_type=std_logic lab=VBP}
+C {devices/lab_pin.sym} 320 1170 0 1 {name=l151 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 320 1200 0 1 {name=l152 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 500 1200 0 0 {name=M3R model=pfet_g5v0d10v5 W=2 L=0.8 nf=1 mult=4 spiceprefix=X}
+C {devices/lab_pin.sym} 520 1230 0 1 {name=l153 sig_type=std_logic lab=VBREF}
+C {devices/lab_pin.sym} 480 1200 0 0 {name=l154 sig_type=std_logic lab=VCP}
+C {devices/lab_pin.sym} 520 1170 0 1 {name=l155 sig_type=std_logic lab=RY}
+C {devices/lab_pin.sym} 520 1200 0 1 {name=l156 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 700 1200 0 0 {name=M2R model=nfet_g5v0d10v5 W=2 L=1 nf=1 mult=4 spiceprefix=X}
+C {devices/lab_pin.sym} 720 1170 0 1 {name=l157 sig_type=std_logic lab=VBREF}
+C {devices/lab_pin.sym} 680 1200 0 0 {name=l158 sig_type=std_logic lab=VCN}
+C {devices/lab_pin.sym} 720 1230 0 1 {name=l159 sig_type=std_logic lab=RX}
+C {devices/lab_pin.sym} 720 1200 0 1 {name=l160 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 1200 0 0 {name=M1R model=nfet_g5v0d10v5 W=2 L=0.6 nf=1 mult=6 spiceprefix=X}
+C {devices/lab_pin.sym} 920 1170 0 1 {name=l161 sig_type=std_logic lab=RX}
+C {devices/lab_pin.sym} 880 1200 0 0 {name=l162 sig_type=std_logic lab=VCMI}
+C {devices/lab_pin.sym} 920 1230 0 1 {name=l163 sig_type=std_logic lab=RTAIL}
+C {devices/lab_pin.sym} 920 1200 0 1 {name=l164 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1100 1200 0 0 {name=M5R model=nfet_g5v0d10v5 W=2 L=4 nf=1 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1120 1170 0 1 {name=l165 sig_type=std_logic lab=RTAIL}
+C {devices/lab_pin.sym} 1080 1200 0 0 {name=l166 sig_type=std_logic lab=IBIAS}
+C {devices/lab_pin.sym} 1120 1230 0 1 {name=l167 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1120 1200 0 1 {name=l168 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 100 1400 0 0 {name=M6R model=nfet_g5v0d10v5 W=2 L=4 nf=1 mult=3 spiceprefix=X}
+C {devices/lab_pin.sym} 120 1370 0 1 {name=l169 sig_type=std_logic lab=RTAIL}
+C {devices/lab_pin.sym} 80 1400 0 0 {name=l170 sig_type=std_logic lab=VBREF}
+C {devices/lab_pin.sym} 120 1430 0 1 {name=l171 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 120 1400 0 1 {name=l172 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1400 0 0 {name=CCA model=cap_mim_m3_1 W=4.85 L=4.85 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 300 1370 0 0 {name=l173 sig_type=std_logic lab=CMFB}
+C {devices/lab_pin.sym} 300 1430 0 0 {name=l174 sig_type=std_logic lab=OUTN}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 1400 0 0 {name=CRA model=cap_mim_m3_1 W=4.85 L=4.85 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 500 1370 0 0 {name=l175 sig_type=std_logic lab=CRA_B}
+C {devices/lab_pin.sym} 500 1430 0 0 {name=l176 sig_type=std_logic lab=CRA_T}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 700 1400 0 0 {name=S1TNA model=nfet_g5v0d10v5 W=2 L=0.5 nf=1 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 720 1370 0 1 {name=l177 sig_type=std_logic lab=CRA_T}
+C {devices/lab_pin.sym} 680 1400 0 0 {name=l178 sig_type=std_logic lab=P1}
+C {devices/lab_pin.sym} 720 1430 0 1 {name=l179 sig_type=std_logic lab=VCM}
+C {devices/lab_pin.sym} 720 1400 0 1 {name=l180 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 1400 0 0 {name=S1TPA model=pfet_g5v0d10v5 W=2 L=0.5 nf=1 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 920 1430 0 1 {name=l181 sig_type=std_logic lab=CRA_T}
+C {devices/lab_pin.sym} 880 1400 0 0 {name=l182 sig_type=std_logic lab=P1B}
+C {devices/lab_pin.sym} 920 1370 0 1 {name=l183 sig_type=std_logic lab=VCM}
+C {devices/lab_pin.sym} 920 1400 0 1 {name=l184 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1100 1400 0 0 {name=S1BA model=nfet_g5v0d10v5 W=2 L=0.5 nf=1 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1120 1370 0 1 {name=l185 sig_type=std_logic lab=CRA_B}
+C {devices/lab_pin.sym} 1080 1400 0 0 {name=l186 sig_type=std_logic lab=P1}
+C {devices/lab_pin.sym} 1120 1430 0 1 {name=l187 sig_type=std_logic lab=VBREF}
+C {devices/lab_pin.sym} 1120 1400 0 1 {name=l188 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 100 1600 0 0 {name=S2TNA model=nfet_g5v0d10v5 W=2 L=0.5 nf=1 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 120 1570 0 1 {name=l189 sig_type=std_logic lab=CRA_T}
+C {devices/lab_pin.sym} 80 1600 0 0 {name=l190 sig_type=std_logic lab=P2}
+C {devices/lab_pin.sym} 120 1630 0 1 {name=l191 sig_type=std_logic lab=OUTN}
+C {devices/lab_pin.sym} 120 1600 0 1 {name=l192 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 1600 0 0 {name=S2TPA model=pfet_g5v0d10v5 W=2 L=0.5 nf=1 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 320 1630 0 1 {name=l193 sig_type=std_logic lab=CRA_T}
+C {devices/lab_pin.sym} 280 1600 0 0 {name=l194 sig_type=std_logic lab=P2B}
+C {devices/lab_pin.sym} 320 1570 0 1 {name=l195 sig_type=std_logic lab=OUTN}
+C {devices/lab_pin.sym} 320 1600 0 1 {name=l196 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 500 1600 0 0 {name=S2BA model=nfet_g5v0d10v5 W=2 L=0.5 nf=1 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 520 1570 0 1 {name=l197 sig_type=std_logic lab=CRA_B}
+C {devices/lab_pin.sym} 480 1600 0 0 {name=l198 sig_type=std_logic lab=P2}
+C {devices/lab_pin.sym} 520 1630 0 1 {name=l199 sig_type=std_logic lab=CMFB}
+C {devices/lab_pin.sym} 520 1600 0 1 {name=l200 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 1600 0 0 {name=CCB model=cap_mim_m3_1 W=4.85 L=4.85 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 700 1570 0 0 {name=l201 sig_type=std_logic lab=CMFB}
+C {devices/lab_pin.sym} 700 1630 0 0 {name=l202 sig_type=std_logic lab=OUTP}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 1600 0 0 {name=CRB model=cap_mim_m3_1 W=4.85 L=4.85 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 900 1570 0 0 {name=l203 sig_type=std_logic lab=CRB_B}
+C {devices/lab_pin.sym} 900 1630 0 0 {name=l204 sig_type=std_logic lab=CRB_T}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1100 1600 0 0 {name=S1TNB model=nfet_g5v0d10v5 W=2 L=0.5 nf=1 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1120 1570 0 1 {name=l205 sig_type=std_logic lab=CRB_T}
+C {devices/lab_pin.sym} 1080 1600 0 0 {name=l206 sig_type=std_logic lab=P1}
+C {devices/lab_pin.sym} 1120 1630 0 1 {name=l207 sig_type=std_logic lab=VCM}
+C {devices/lab_pin.sym} 1120 1600 0 1 {name=l208 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 100 1800 0 0 {name=S1TPB model=pfet_g5v0d10v5 W=2 L=0.5 nf=1 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 120 1830 0 1 {name=l209 sig_type=std_logic lab=CRB_T}
+C {devices/lab_pin.sym} 80 1800 0 0 {name=l210 sig_type=std_logic lab=P1B}
+C {devices/lab_pin.sym} 120 1770 0 1 {name=l211 sig_type=std_logic lab=VCM}
+C {devices/lab_pin.sym} 120 1800 0 1 {name=l212 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 1800 0 0 {name=S1BB model=nfet_g5v0d10v5 W=2 L=0.5 nf=1 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 320 1770 0 1 {name=l213 sig_type=std_logic lab=CRB_B}
+C {devices/lab_pin.sym} 280 1800 0 0 {name=l214 sig_type=std_logic lab=P1}
+C {devices/lab_pin.sym} 320 1830 0 1 {name=l215 sig_type=std_logic lab=VBREF}
+C {devices/lab_pin.sym} 320 1800 0 1 {name=l216 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 500 1800 0 0 {name=S2TNB model=nfet_g5v0d10v5 W=2 L=0.5 nf=1 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 520 1770 0 1 {name=l217 sig_type=std_logic lab=CRB_T}
+C {devices/lab_pin.sym} 480 1800 0 0 {name=l218 sig_type=std_logic lab=P2}
+C {devices/lab_pin.sym} 520 1830 0 1 {name=l219 sig_type=std_logic lab=OUTP}
+C {devices/lab_pin.sym} 520 1800 0 1 {name=l220 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 700 1800 0 0 {name=S2TPB model=pfet_g5v0d10v5 W=2 L=0.5 nf=1 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 720 1830 0 1 {name=l221 sig_type=std_logic lab=CRB_T}
+C {devices/lab_pin.sym} 680 1800 0 0 {name=l222 sig_type=std_logic lab=P2B}
+C {devices/lab_pin.sym} 720 1770 0 1 {name=l223 sig_type=std_logic lab=OUTP}
+C {devices/lab_pin.sym} 720 1800 0 1 {name=l224 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 1800 0 0 {name=S2BB model=nfet_g5v0d10v5 W=2 L=0.5 nf=1 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 920 1770 0 1 {name=l225 sig_type=std_logic lab=CRB_B}
+C {devices/lab_pin.sym} 880 1800 0 0 {name=l226 sig_type=std_logic lab=P2}
+C {devices/lab_pin.sym} 920 1830 0 1 {name=l227 sig_type=std_logic lab=CMFB}
+C {devices/lab_pin.sym} 920 1800 0 1 {name=l228 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1100 1800 0 0 {name=I1N model=nfet_g5v0d10v5 W=2 L=0.5 nf=1 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1120 1770 0 1 {name=l229 sig_type=std_logic lab=P1B}
+C {devices/lab_pin.sym} 1080 1800 0 0 {name=l230 sig_type=std_logic lab=P1}
+C {devices/lab_pin.sym} 1120 1830 0 1 {name=l231 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1120 1800 0 1 {name=l232 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 100 2000 0 0 {name=I1P model=pfet_g5v0d10v5 W=2 L=0.5 nf=1 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 120 2030 0 1 {name=l233 sig_type=std_logic lab=P1B}
+C {devices/lab_pin.sym} 80 2000 0 0 {name=l234 sig_type=std_logic lab=P1}
+C {devices/lab_pin.sym} 120 1970 0 1 {name=l235 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 120 2000 0 1 {name=l236 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 2000 0 0 {name=I2N model=nfet_g5v0d10v5 W=2 L=0.5 nf=1 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 320 1970 0 1 {name=l237 sig_type=std_logic lab=P2B}
+C {devices/lab_pin.sym} 280 2000 0 0 {name=l238 sig_type=std_logic lab=P2}
+C {devices/lab_pin.sym} 320 2030 0 1 {name=l239 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 320 2000 0 1 {name=l240 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 500 2000 0 0 {name=I2P model=pfet_g5v0d10v5 W=2 L=0.5 nf=1 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 520 2030 0 1 {name=l241 sig_type=std_logic lab=P2B}
+C {devices/lab_pin.sym} 480 2000 0 0 {name=l242 sig_type=std_logic lab=P2}
+C {devices/lab_pin.sym} 520 1970 0 1 {name=l243 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 520 2000 0 1 {name=l244 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 700 2000 0 0 {name=DM1_1 model=nfet_g5v0d10v5 W=2 L=0.6 nf=1 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 720 1970 0 1 {name=l245 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 680 2000 0 0 {name=l246 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 720 2030 0 1 {name=l247 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 720 2000 0 1 {name=l248 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 2000 0 0 {name=DM1_2 model=nfet_g5v0d10v5 W=2 L=0.6 nf=1 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 920 1970 0 1 {name=l249 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 880 2000 0 0 {name=l250 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 920 2030 0 1 {name=l251 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 920 2000 0 1 {name=l252 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1100 2000 0 0 {name=DM2_1 model=nfet_g5v0d10v5 W=2 L=1 nf=1 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1120 1970 0 1 {name=l253 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1080 2000 0 0 {name=l254 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1120 2030 0 1 {name=l255 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1120 2000 0 1 {name=l256 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 100 2200 0 0 {name=DM2_2 model=nfet_g5v0d10v5 W=2 L=1 nf=1 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 120 2170 0 1 {name=l257 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 80 2200 0 0 {name=l258 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 120 2230 0 1 {name=l259 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 120 2200 0 1 {name=l260 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 2200 0 0 {name=DM3_1 model=pfet_g5v0d10v5 W=2 L=0.8 nf=1 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 320 2230 0 1 {name=l261 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 280 2200 0 0 {name=l262 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 320 2170 0 1 {name=l263 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 320 2200 0 1 {name=l264 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 500 2200 0 0 {name=DM3_2 model=pfet_g5v0d10v5 W=2 L=0.8 nf=1 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 520 2230 0 1 {name=l265 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 480 2200 0 0 {name=l266 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 520 2170 0 1 {name=l267 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 520 2200 0 1 {name=l268 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 700 2200 0 0 {name=DM4_1 model=pfet_g5v0d10v5 W=2 L=1.5 nf=1 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 720 2230 0 1 {name=l269 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 680 2200 0 0 {name=l270 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 720 2170 0 1 {name=l271 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 720 2200 0 1 {name=l272 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 2200 0 0 {name=DM4_2 model=pfet_g5v0d10v5 W=2 L=1.5 nf=1 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 920 2230 0 1 {name=l273 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 880 2200 0 0 {name=l274 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 920 2170 0 1 {name=l275 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 920 2200 0 1 {name=l276 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1100 2200 0 0 {name=DM5_1 model=nfet_g5v0d10v5 W=2 L=4 nf=1 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1120 2170 0 1 {name=l277 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1080 2200 0 0 {name=l278 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1120 2230 0 1 {name=l279 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1120 2200 0 1 {name=l280 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 100 2400 0 0 {name=DM5_2 model=nfet_g5v0d10v5 W=2 L=4 nf=1 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 120 2370 0 1 {name=l281 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 80 2400 0 0 {name=l282 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 120 2430 0 1 {name=l283 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 120 2400 0 1 {name=l284 sig_type=std_logic lab=VSS}
+T {Written by reigm schematic from ota.json, which reigm size sizing/ota.toml wrote; do not edit.} 100 2550 0 0 0.3 0.3 {}
