@@ -9,7 +9,7 @@ XSCHEM = xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set lvs_netlist 1'
 JOBS ?= 2
 REIGM = $(PYTHON) -m reigm
 
-CELLS = mdac_caps ref_ladder
+CELLS = mdac_caps ref_ladder ota
 NETLISTS = $(CELLS:%=build/netlist/%.spice)
 LAYOUTS = $(CELLS:%=build/gds/%.gds)
 EXTRACTED = $(CELLS:%=build/extracted/%.spice)
@@ -58,6 +58,8 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc | setup
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit for $*"; exit 1; }
 
 layouts: $(LAYOUTS)
+
+build/gds/ota.gds: sizing/ota.json
 
 build/gds/%.gds: layout/%.tcl layout/common.tcl
 	mkdir -p build/gds build/layout

@@ -174,8 +174,11 @@ built yet, so the fix column gives the rule that the part will follow.
      - blocks output_cm, unseen
      - The output common mode gets a mismatch budget, and the replica, the
        loads and the sense device are sized from it.
-     - fixed-seed Monte Carlo of the OTA with its VBREF replica, held to
-       1.60 to 1.70 V; not built yet; listed in signoff/pending
+     - ota_ocm_samples, 30 fixed-seed samples of the OTA with its own SC
+       CMFB in a flip-around loop, held to 1.60 to 1.70 V. The replica is the
+       OTA at a quarter of its current in every branch, so the bias errors
+       cancel, and reigm sizes it for 10 mV of output common-mode sigma
+       (predicted 9.0 mV, 9.0 mV over the samples on the schematic, doc/ota.md).
    * - S2
      - The ladder current leaves REFP and returns into REFN, so a bench that
        adds the signed average currents of the five sources counts +5 and

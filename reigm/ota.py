@@ -26,13 +26,19 @@ CHOICES = {
     "ibias_fingers": 2,       # fingers of the IBIAS diode, so one mirror finger is half of IBIAS
     "sense_gm_id": 8.0,       # CMFB sense device
     "tail_length": 4.0,       # um, tail, IBIAS mirror and bias sinks
-    "replica_ratio": 4,       # OTA half current over the VBREF replica current
     "pole_ratio": 3.0,        # non-dominant pole over the loop crossover
     "gain_margin_db": 1.0,    # sizing aims this far above the gain row
     "saturation_margin": 0.05,  # V above vdsat at the swing ends
     "switch_length": 0.5,
 }
 VDD_OF_CORNER = {"tt": "typical", "ss": "low", "ff": "high"}
+
+# output common-mode sigma budget (V) where a requirement gives none: a third
+# of the 50 mV window less about 20 mV of systematic offset from the SC CMFB
+OCM_SIGMA = 0.010
+
+# OTA over VBREF replica current, tried from the smallest replica up
+REPLICA_RATIOS = (12, 8, 6, 4, 3, 2, 1)
 
 # rows of matched devices: the input pair, cascodes, loads, and the tail with the CMFB sense
 DUMMY_GROUPS = ("M1", "M2", "M3", "M4", "M5")
@@ -81,7 +87,8 @@ def read_requirements(path):
     known = {"name": None, "sizing_corner": None, "load": {"cl"},
              "feedback": {"cs", "cf", "beta"}, "settling": {"time", "error", "step"},
              "output": {"vcm", "low", "high"}, "supply": {"typical", "low", "high"},
-             "budget": {"current", "ibias"}, "gain": {"min_db"}, "cmfb": {"sense", "refresh"},
+             "budget": {"current", "ibias"}, "gain": {"min_db"},
+             "cmfb": {"sense", "refresh", "ocm_sigma"},
              "choices": set(CHOICES)}
     unknown = set(raw) - set(known)
     if unknown:
@@ -130,6 +137,8 @@ def read_requirements(path):
     cmfb = section("cmfb")
     requirement["sense_cap"] = number(cmfb, "sense", path)
     requirement["refresh_cap"] = number(cmfb, "refresh", path)
+    requirement["ocm_sigma"] = number(cmfb, "ocm_sigma", path) if "ocm_sigma" in cmfb \
+        else OCM_SIGMA
     choices = dict(CHOICES)
     for key, value in raw.get("choices", {}).items():
         if key not in CHOICES:
@@ -223,16 +232,19 @@ def time_constant(requirement, gm_id1, beta, tail_current, cl_eff):
     return remaining / math.log(settled / requirement["settling_error"]), slewing
 
 
-def size_core(requirement, open_table):
-    """Input pair gm/ID and length for the least current that settles in time."""
+def design_point(requirement, open_table):
+    """Tables and node voltages of the sizing corner: tail, cascode node, load node."""
     corner = requirement["sizing_corner"]
     choices = requirement["choices"]
-    nfet, pfet = open_table(NFET, corner), open_table(PFET, corner)
     vdd = requirement["vdd"][VDD_OF_CORNER[corner]]
     tail = choices["tail_vds"]
-    x1 = tail + choices["input_vds"]
-    y = vdd - choices["load_vsd"]
-    vcm = requirement["vcm"]
+    return (choices, open_table(NFET, corner), open_table(PFET, corner), vdd, tail,
+            tail + choices["input_vds"], vdd - choices["load_vsd"], requirement["vcm"])
+
+
+def size_core(requirement, open_table):
+    """Input pair gm/ID and length for the least current that settles in time."""
+    choices, nfet, pfet, vdd, tail, x1, y, vcm = design_point(requirement, open_table)
     if y - vcm <= 0.1 or vcm - x1 <= 0.1:
         raise InfeasibleError(f"output swing: VCM = {vcm} V leaves no room for the cascodes "
                               f"between {x1:.2f} V and {y:.2f} V at VDD = {vdd} V")
@@ -295,9 +307,10 @@ def size_core(requirement, open_table):
 
 
 def bias_estimate(current, requirement):
-    """Feed, VCMI, VCN and VCP branches at about one mirror unit each, and the replica."""
+    """Feed, VCMI, VCN and VCP branches at about one mirror unit each, and a replica of
+    a quarter of the OTA."""
     unit = requirement["ibias"] / requirement["choices"]["ibias_fingers"]
-    return 4 * unit + current / requirement["choices"]["replica_ratio"]
+    return 4 * unit + current / 2
 
 
 def size(requirement, folder=tables.DEFAULT_FOLDER):
@@ -321,14 +334,7 @@ def device(model, width_or_fingers, length, role, fingers_given=False):
 
 def build(requirement, core, open_table, lengths=None):
     """Widths of every device at the sizing corner for the given lengths."""
-    corner = requirement["sizing_corner"]
-    choices = requirement["choices"]
-    nfet, pfet = open_table(NFET, corner), open_table(PFET, corner)
-    vdd = requirement["vdd"][VDD_OF_CORNER[corner]]
-    tail = choices["tail_vds"]
-    x1 = tail + choices["input_vds"]
-    y = vdd - choices["load_vsd"]
-    vcm = requirement["vcm"]
+    choices, nfet, pfet, vdd, tail, x1, y, vcm = design_point(requirement, open_table)
     lengths = lengths or {"l2": 1.0, "l3": 1.0, "l4": 1.0}
     l1, l2, l3, l4 = core["l1"], lengths["l2"], lengths["l3"], lengths["l4"]
     lt = choices["tail_length"]
@@ -363,11 +369,8 @@ def build(requirement, core, open_table, lengths=None):
                            True)
 
     # split tail: the fixed part mirrors IBIAS, the CMFB sense device takes the rest
-    devices["M5"] = device(NFET, max(1, round(current / unit)), lt, "fixed tail", True)
-    fixed_current = devices["M5"]["nf"] * unit
     sense = sense_point(nfet, lt, tail, choices)
-    devices["M6"] = device(NFET, max(2 * current - fixed_current, 0.2 * current) / sense["id_w"],
-                           lt, "CMFB sense")
+    sense_fingers = max(1, (2 * current - round(current / unit) * unit) / sense["id_w"] / FINGER)
 
     # VCMI: a replica input device on a resistor that holds the tail voltage
     feed, diode = matched_branch(current / devices["M1"]["w"], punit)
@@ -388,18 +391,41 @@ def build(requirement, core, open_table, lengths=None):
     vcp_current = feed * unit
     feed_current = punit
 
-    # VBREF replica half circuit: the least current whose sense device runs at the
-    # density of M6, since VBREF is that device's VGS and reaches the output one to one
-    sense_density = (2 * current - fixed_current) / devices["M6"]["w"]
-    replica = replica_fingers(devices, current, fixed_current, punit, unit, sense_density,
-                              choices["replica_ratio"])
-    replica_current = replica["M4R"] * punit
-    roles = {"M1R": "input", "M2R": "NMOS cascode", "M3R": "PMOS cascode",
-             "M4R": "PMOS load", "M5R": "fixed tail", "M6R": "sense"}
-    for name, count in replica.items():
-        core_device = devices[name[:-1]]
-        devices[name] = device(core_device["model"], count, core_device["l"],
-                               f"VBREF replica {roles[name]}", True)
+    # The VBREF half circuit is the OTA scaled by 1/ratio in every branch, so that
+    # IBIAS and VBP errors move VBREF and the needed sense voltage alike. We take
+    # the largest ratio whose predicted output common-mode sigma meets its budget.
+    options = []
+    for ratio in REPLICA_RATIOS:
+        if (2 * devices["M4"]["nf"]) % ratio or current / unit < ratio / 2:
+            continue
+        trial = dict(devices)
+        trial["M5"] = device(NFET, ratio * max(1, round(current / unit / ratio)), lt, "fixed tail",
+                             True)
+        trial["M6"] = device(NFET, ratio * max(1, round(sense_fingers / ratio)), lt, "CMFB sense",
+                             True)
+        counts = {"M4R": 2 * devices["M4"]["nf"] // ratio, "M5R": trial["M5"]["nf"] // ratio,
+                  "M6R": trial["M6"]["nf"] // ratio}
+        for name in ("M1", "M2", "M3"):
+            counts[name + "R"] = max(1, round(2 * devices[name]["nf"] / ratio))
+        roles = {"M1R": "input", "M2R": "NMOS cascode", "M3R": "PMOS cascode",
+                 "M4R": "PMOS load", "M5R": "fixed tail", "M6R": "sense"}
+        for name, count in counts.items():
+            trial[name] = device(trial[name[:-1]]["model"], count, trial[name[:-1]]["l"],
+                                 f"VBREF replica {roles[name]}", True)
+        sigma = ocm_sigma(trial, current, unit, tail, nfet, pfet, choices, open_table.folder)
+        options.append((sigma, ratio, trial))
+        if sigma <= requirement["ocm_sigma"]:
+            break
+    if not options:
+        raise InfeasibleError("output common mode: no replica ratio divides the load fingers")
+    sigma, ratio, devices = min(options, key=lambda option: (option[0] > requirement["ocm_sigma"],
+                                                              -option[1] if option[0] <=
+                                                              requirement["ocm_sigma"]
+                                                              else option[0]))
+    fixed_current = devices["M5"]["nf"] * unit
+    replica_current = 2 * current / ratio
+    mismatch = {"ocm_sigma": sigma, "replica_ratio": ratio,
+                "options": {option[1]: option[0] for option in options}}
 
     # CMFB switches and clock inverters
     ls = choices["switch_length"]
@@ -441,38 +467,44 @@ def build(requirement, core, open_table, lengths=None):
     dummies = {group: 2 for group in DUMMY_GROUPS}
     return {"name": requirement["name"], "requirement": requirement, "core": core,
             "lengths": lengths, "devices": devices, "resistors": resistors,
-            "capacitors": capacitors, "dummies": dummies,
+            "capacitors": capacitors, "dummies": dummies, "mismatch": mismatch,
             "bias_currents": {"vbp_feed": feed_current, "vcmi": vcmi_current,
                               "vcn": vcn_current, "vcp": vcp_current, "replica": replica_current}}
 
 
-def replica_fingers(devices, current, fixed_current, punit, unit, sense_density, ratio):
-    """Finger counts of the VBREF half circuit.
+def ocm_terms(devices, current, unit, tail, nfet, pfet, choices, folder):
+    """Weight (V/V) and threshold sigma (V) of each device in the output common mode.
 
-    The load takes whole PMOS units and the fixed tail whole NMOS units, so we
-    take the least replica current whose sense device runs within 5% of the
-    OTA's density (about 6 mV of VBREF at gm/ID 8), preferring at most a 1/ratio
-    share of the half current, or else the closest density.
+    The sense devices pass their threshold to the output one to one. The fixed
+    tails and the loads pass theirs through gm over the gm of the sense device
+    of their own half: the OTA's for M5, M4A and M4B, the replica's for M5R and
+    M4R. The replica is the OTA scaled down, so its gm ratios are the OTA's, and
+    its one load carries the whole of its tail.
     """
-    best = None
-    for load in range(1, devices["M4"]["nf"] + 1):
-        replica_current = load * punit
-        for fixed in range(1, int(replica_current / unit) + 1):
-            rest = replica_current - fixed * unit
-            if rest <= 0.2 * replica_current:
-                continue
-            sense = max(1, round(rest / (FINGER * sense_density)))
-            error = abs(rest / (sense * FINGER * sense_density) - 1)
-            share = abs(fixed * unit / replica_current - fixed_current / (2 * current))
-            score = (error > 0.05, replica_current > current / ratio,
-                     replica_current if error <= 0.05 else error, share)
-            if best is None or score < best[0]:
-                best = (score, load, fixed, sense)
-    _, load, fixed, sense = best
-    scale = load * punit / current
-    counts = {name + "R": max(1, round(devices[name]["nf"] * scale)) for name in ("M1", "M2", "M3")}
-    counts.update({"M4R": load, "M5R": fixed, "M6R": sense})
-    return counts
+    def sigma_vth(name):
+        spec = devices[name]
+        coefficient = tables.pelgrom(spec["model"], spec["l"], folder) / math.sqrt(2)
+        return coefficient * 1e-3 / math.sqrt(spec["w"] * spec["l"])
+
+    def gm(table, name, vds, device_current):
+        spec = devices[name]
+        return lookup.corner(table, spec["l"], vds, 0.0, device_current / spec["w"])["gm_w"] \
+            * spec["w"]
+
+    fixed = devices["M5"]["nf"] * unit
+    gm6 = gm(nfet, "M6", tail, 2 * current - fixed)
+    gm5 = gm(nfet, "M5", tail, fixed)
+    gm4 = gm(pfet, "M4", choices["load_vsd"], current)
+    weights = {"M6": 1.0, "M5": gm5 / gm6, "M4A": gm4 / gm6, "M4B": gm4 / gm6,
+               "M6R": 1.0, "M5R": gm5 / gm6, "M4R": 2 * gm4 / gm6}
+    return {name: (weight, sigma_vth(name[:2] if name in ("M4A", "M4B") else name))
+            for name, weight in weights.items()}
+
+
+def ocm_sigma(*arguments):
+    """Output common-mode sigma (V) from the threshold mismatch of the CMFB path."""
+    terms = ocm_terms(*arguments)
+    return math.sqrt(sum((weight * sigma) ** 2 for weight, sigma in terms.values()))
 
 
 def sense_point(nfet, length, tail, choices):
@@ -707,12 +739,16 @@ def circuit(design):
     def mos(name, kind, drain, gate, source, body=None):
         spec = devices[kind]
         body = body or ("VSS" if spec["model"] == NFET else "VDD")
-        # The kit bins its models by the whole W, so each finger is a parallel
-        # copy (mult) of the 2 um device that the tables were swept at.
-        instances.append(Instance(f"X{name}", spec["model"],
-                                  {"D": drain, "G": gate, "S": source, "B": body},
-                                  {"W": spec["finger"], "L": spec["l"], "nf": 1,
-                                   "mult": spec["nf"]}))
+        # The kit bins its models by the whole W of an instance, so each finger is
+        # its own instance of the 2 um device that the tables were swept at. The
+        # kit's m= would do for the currents, but its mismatch then draws one
+        # threshold for all fingers (the LVS netlist passes no mult), where the
+        # layout's fingers each get their own.
+        for finger in range(spec["nf"]):
+            label = f"X{name}_{finger + 1}" if spec["nf"] > 1 else f"X{name}"
+            instances.append(Instance(label, spec["model"],
+                                      {"D": drain, "G": gate, "S": source, "B": body},
+                                      {"W": spec["finger"], "L": spec["l"], "nf": 1, "mult": 1}))
 
     # core: side A carries INP and drives OUTN, side B carries INN and drives OUTP
     for side, gate, output in (("A", "INP", "OUTN"), ("B", "INN", "OUTP")):
@@ -800,7 +836,7 @@ def parameters(design):
         "requirement": requirement, "core": design["core"], "lengths": design["lengths"],
         "devices": design["devices"], "resistors": design["resistors"],
         "capacitors": design["capacitors"], "dummies": design["dummies"],
-        "bias_currents": design["bias_currents"],
+        "mismatch": design["mismatch"], "bias_currents": design["bias_currents"],
         "predictions": design["predictions"],
     })
 

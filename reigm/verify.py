@@ -74,24 +74,53 @@ def figures(frequency, gain, beta):
     return {"dc_gain": float(dc_gain), "gbw_hz": float(gbw), "phase_margin_deg": float(margin)}
 
 
-def simulate(design, schematic, corner, folder, root="."):
+def bench(design, schematic, corner, folder, root="."):
+    """The verify deck of a sized OTA at a corner, around xschem's netlist of it."""
     requirement = design["requirement"]
     prediction = design["predictions"][corner]
-    folder = Path(folder)
-    netlist = xschem_netlist(schematic, folder / "netlist", root)
+    netlist = xschem_netlist(schematic, Path(folder) / "netlist", root)
     cs = requirement["cf"] / prediction["beta"] - requirement["cf"] - prediction["cin"]
-    deck = spice.render(
+    return spice.render(
         "ota_verify.sp.j2", cell=design["name"], corner=corner,
         temperature=kit.CORNERS[corner], vdd=prediction["vdd"], vcm=requirement["vcm"],
         ibias=requirement["ibias"], library=kit.model_library(), netlist=netlist,
-        cl=requirement["cl"], cf=requirement["cf"], cs=cs, input="m1a",
-        nmos=kit.model_name(ota.NFET), raw="ac.raw")
+        cl=requirement["cl"], cf=requirement["cf"], cs=cs, input="m1a_1",
+        fingers=design["devices"]["M1"]["nf"], nmos=kit.model_name(ota.NFET), raw="ac.raw")
+
+
+def simulate(design, schematic, corner, folder, root="."):
+    prediction = design["predictions"][corner]
+    folder = Path(folder)
+    deck = bench(design, schematic, corner, folder, root)
     log = spice.run(deck, folder, expect=["ac.raw"])
     values = printed(log, ["gm1", "id1", "supply", "tail", "vcmi_v", "vbref", "ocm", "xa", "ya",
                            "vcn", "vcp"])
     frequency, gain = response(folder / "ac.raw")
     values.update(figures(frequency, gain, prediction["beta"]))
     return values
+
+
+def ocm_sensitivity(design, schematic, corner, folder, names, root="."):
+    """Output common-mode shift per volt of threshold shift of each named finger.
+
+    Runs the .op of the verify bench once as drawn and once with each finger's
+    delvto raised by 1 mV, so the weights of the mismatch budget can be checked.
+    """
+    folder = Path(folder)
+    deck = bench(design, schematic, corner, folder, root)
+    steps = ["set numdgt=10", "op", "let base = (v(outp) + v(outn))/2"]
+    for name in names:
+        key = name.split("_")[0]
+        key = key if key in design["devices"] else key[:-1]
+        model = kit.model_name(design["devices"][key]["model"])
+        device = f"m.xdut.x{name.lower()}.m{model}"
+        steps += [f"alter {device} delvto=0.001", "op",
+                  f"let shift_{name.lower()} = ((v(outp) + v(outn))/2 - op1.base)*1000",
+                  f"print shift_{name.lower()}", f"alter {device} delvto=0"]
+    deck = deck[:deck.index("\nop\n") + 1] + "\n".join(steps) + "\n.endc\n.end\n"
+    log = spice.run(deck, folder)
+    values = printed(log, [f"shift_{name.lower()}" for name in names])
+    return {name: values[f"shift_{name.lower()}"] for name in names}
 
 
 def compare(design, simulated, corner):

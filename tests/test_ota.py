@@ -209,3 +209,35 @@ def test_figures_need_a_crossing():
     frequency = np.logspace(0, 3, 31)
     with pytest.raises(verify.spice.SimulationError):
         verify.figures(frequency, np.full(31, 1000.0 + 0j), beta=0.1)
+
+
+# output common-mode mismatch budget
+def test_ocm_budget_weights_against_simulation(tmp_path, table):
+    design = json.loads((ROOT / "sizing" / "ota.json").read_text())
+    devices, choices = design["devices"], design["requirement"]["choices"]
+    unit = design["requirement"]["ibias"] / choices["ibias_fingers"]
+    current = devices["M4"]["nf"] * devices["MB2"]["nf"] * unit
+    terms = ota.ocm_terms(devices, current, unit, choices["tail_vds"],
+                          table("nfet_g5v0d10v5"), table("pfet_g5v0d10v5"), choices, TABLES)
+    fingers = {"M6": "M6_1", "M5": "M5_1", "M4A": "M4A_1",
+               "M6R": "M6R_1", "M5R": "M5R_1", "M4R": "M4R_1"}
+    shifts = verify.ocm_sensitivity(design, ROOT / "xschem" / "ota.sch", "tt", tmp_path,
+                                    list(fingers.values()), ROOT)
+    for name, finger in fingers.items():
+        count = devices[name[:2] if name == "M4A" else name]["nf"]
+        measured = shifts[finger] * count
+        # the OTA's own devices raise the output common mode, the replica's lower it
+        assert (measured > 0) == (not name.endswith("R")), name
+        assert abs(measured) == pytest.approx(terms[name][0], rel=0.10), name
+    assert design["mismatch"]["ocm_sigma"] <= design["requirement"]["ocm_sigma"]
+
+
+def test_schematic_of_a_broken_parameter_file_fails(tmp_path):
+    params = tmp_path / "ota.json"
+    params.write_text('{"name": "ota", "devices": {}')
+    with pytest.raises(ota.RequirementError, match="ota.json"):
+        ota.write_schematic(params, tmp_path / "ota.sch")
+    params.write_text('{"name": "ota", "generator": "x", "devices": {}}')
+    with pytest.raises(ota.RequirementError, match="resistors"):
+        ota.write_schematic(params, tmp_path / "ota.sch")
+    assert not (tmp_path / "ota.sch").exists()

@@ -34,8 +34,8 @@ set num_threads=1
 set numdgt=10
 set filetype=binary
 op
-let gm1 = @m.xdut.x{{ input }}.m{{ nmos }}[gm]
-let id1 = @m.xdut.x{{ input }}.m{{ nmos }}[id]
+let gm1 = {{ fingers }}*@m.xdut.x{{ input }}.m{{ nmos }}[gm]
+let id1 = {{ fingers }}*@m.xdut.x{{ input }}.m{{ nmos }}[id]
 let supply = -i(vdd)
 let tail = v(xdut.tail)
 let vcmi_v = v(vcmi)

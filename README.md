@@ -53,8 +53,9 @@ The specification (signoff/stage.limits.toml) is a locked copy, and signoff comp
 |---|---|---|
 | mdac_caps | MIM array of the MDAC, 32 half units of 62.5 fF in a 4 by 8 core with a dummy ring | doc/mdac_caps.md |
 | ref_ladder | res_xhigh_po ladder, eight segments between REFP and REFN with taps T1 to T7 | doc/ref_ladder.md |
+| ota | telescopic cascode OTA with split tail, replica bias and SC CMFB, sized by reigm from sizing/ota.toml | doc/ota.md |
 
-The stage's OTA is sized by reigm (sizing/ota.toml, with its schematic in xschem/ota.sch) but has no layout or sign-off yet. The comparator and the stage are not built yet. signoff/pending lists them.
+The comparator and the stage are not built yet. signoff/pending lists them and whatever of the OTA is still open.
 
 ## reigm
 

@@ -130,13 +130,13 @@ The bias comes from IBIAS alone. The IBIAS diode MB1 has two fingers, so each NM
 | VCMI | MV1 feeds MV2, a copy of the input device, on the resistor RT | the tail node at 0.3 V, because VCMI follows the input device's VGS |
 | VCN | MN1 feeds MN2, a copy of the NMOS cascode, on RN | the cascode node at 0.7 V |
 | VCP | MP1 sinks from MP2, a copy of the PMOS cascode, under RP from VDD | 0.35 V across the PMOS load |
-| VBREF | M1R to M6R, a half circuit at about a quarter of the OTA's current, whose output drives its own sense device M6R | the gate voltage that the sense device needs at the real tail VDS |
+| VBREF | M1R to M6R, the OTA scaled down in every branch as a half circuit, whose output drives its own sense device M6R | the gate voltage that the sense device needs at the real tail VDS |
 
 The resistors are res_xhigh_po_0p69 segments of at most 40 um. Each replica diode is whole fingers and so runs slightly off the density of the device it copies, and its resistor also absorbs that VGS difference at the sizing corner.
 
 The CMFB is the classic switched-capacitor circuit. Cc (CCA, CCB) ties each output to CMFB. Cr (CRA, CRB) sits between VCM and VBREF in P1 and beside Cc in P2, through transmission gates on the output side and NMOS switches on the CMFB side. The cell makes P1B and P2B with two inverters of its own.
 
-Every transistor is drawn as fingers of the 2 um table width (W = 2, nf = 1, mult = fingers). The kit bins its models by the whole W of an instance, so a single 20 um device would use another bin than the tables. In a probe run, a 10-finger device drawn as W = 20, nf = 10 carried 16% more current at the same VGS than ten 2 um fingers.
+Every transistor is drawn as fingers of the 2 um table width, each finger its own instance. The kit bins its models by the whole W of an instance, so a single 20 um device would use another bin than the tables. In a probe run, a 10-finger device drawn as W = 20, nf = 10 carried 16% more current at the same VGS than ten 2 um fingers. The predictions also give the output common mode of the continuous-time bench, from the replica's VBREF and the gate voltage that the sense device needs.
 
 ## OTA sizing
 
@@ -145,9 +145,10 @@ The requirement file gives the load, the feedback network, the settling target, 
 1. The feedback factor is Cf / (Cs + Cf + Cin), with Cin from the input device's gate capacitance, and CL,eff is CL + Cf (1 - beta) + Cc + Cr + the drain capacitance of both cascodes.
 2. The slew allowance is the part of the output step beyond the linear range 2 / (gm/ID beta), at a slew rate of the tail current over CL,eff. The rest of the settling time gives the time constant, with the step settling to the error in ln(step / error) time constants.
 3. For each input length and gm/ID on the monotonic branch at the sizing corner, gm1 = CL,eff / (beta tau) and the current follows. A candidate is kept only if the cascode node's pole, (gm2 + gmb2) / Cx, lies three times above the loop crossover. The one with the least total current wins.
-4. The half current is rounded up to whole PMOS load fingers, and the fixed tail takes whole NMOS mirror fingers of the same total. The sense device takes the rest at gm/ID 8, or higher where its vdsat would crowd the tail.
+4. The half current is rounded up to an even number of PMOS load fingers, and the other matched pairs take even finger counts too, so that one ABBA row is common centroid. The fixed tail takes whole NMOS mirror fingers of the same total, and the sense device takes the rest at gm/ID 8, or higher where its vdsat would crowd the tail.
 5. The cascode and load lengths are the ones, in the order of the current they round to and then of total length, that meet the gain row plus 1 dB at every corner.
-6. At every corner the prediction follows the mirrors from IBIAS with lookups at each device's own VDS and VSB, so channel-length modulation in the mirrors is included. The currents then give every device's current density, and corner lookups give its small-signal values.
+6. The VBREF half circuit is the OTA scaled down by the largest ratio (12, 8, 6, 4, 3, 2 or 1) that divides the finger counts and meets the output common-mode sigma budget of [cmfb] ocm_sigma (10 mV unless given).
+7. At every corner the prediction follows the mirrors from IBIAS with lookups at each device's own VDS and VSB, so channel-length modulation in the mirrors is included. The currents then give every device's current density, and corner lookups give its small-signal values.
 
 The predictions are
 
@@ -167,29 +168,28 @@ A request that no OTA of this kind meets stops with an error that names the requ
 
 sizing/ota.toml asks for CL = 0.5 pF, Cs = 875 fF and Cf = 125 fF per side, settling of a 1.15 V step to 4 mV within 400 ns at ss and 85 C, 71 dB of gain at every corner and at most 18 uA for core and bias, with 1 uA of IBIAS. `make sizing` writes sizing/ota.json and xschem/ota.sch, which are committed. The figures below are from that run and from `reigm verify sizing/ota.json xschem/ota.sch --corner tt ss ff`.
 
-At ss the feedback factor is 0.1215 with Cin = 29 fF, and CL,eff is 725 fF. The slew allowance is 5.8 ns, which leaves a time constant of 70.6 ns. The search picks L = 0.6 um and gm/ID 15.5 for the input pair, at 5.47 uA per side, and then rounds up to 11 load fingers of 0.5 uA.
+At ss the first estimate of the feedback factor is 0.121, CL,eff is 727 fF and the slew allowance 5.8 ns, which leaves a time constant of 70.6 ns. The search picks L = 0.6 um and gm/ID 15.5 for the input pair, at 5.47 uA per side. The half current then rounds up to 12 load fingers of 0.5 uA (6 uA), and the matched pairs to even finger counts. With the 12-finger input pair Cin is 39 fF and beta 0.120.
 
 | device | fingers of 2 um | L (um) | role |
 |---|---|---|---|
-| M1A, M1B | 9 | 0.6 | input pair |
-| M2A, M2B | 6 | 1.0 | NMOS cascode |
-| M3A, M3B | 6 | 0.8 | PMOS cascode |
-| M4A, M4B | 11 | 1.5 | PMOS load |
-| M5 | 11 | 4 | fixed tail |
-| M6 | 7 | 4 | CMFB sense |
+| M1A, M1B | 12 | 0.6 | input pair |
+| M2A, M2B | 8 | 1.0 | NMOS cascode |
+| M3A, M3B | 8 | 0.8 | PMOS cascode |
+| M4A, M4B | 12 | 1.5 | PMOS load |
+| M5 | 12 | 4 | fixed tail |
+| M6 | 8 | 4 | CMFB sense |
+| M1R to M6R | 6, 4, 4, 6, 3, 2 | as the OTA | VBREF half circuit at a quarter of the OTA |
 | MB1, MB2, MB3 | 2, 1, 1 | 4, 4, 1.5 | IBIAS diode, VBP feed, VBP diode |
 
-RT, RN and RP are 649, 695 and 342 kOhm. Cc and Cr are 4.85 um squares (50 fF).
+RT, RN and RP are 627 kOhm, 1.45 MOhm and 762 kOhm. Cc and Cr are 4.85 um squares (50 fF). The replica ratio comes from the output common-mode mismatch budget (doc/ota.md).
 
 | corner | gm1 predicted / simulated (uS) | DC gain (dB) | GBW (MHz) | phase margin (deg) | current (uA) |
 |---|---|---|---|---|---|
-| tt | 96.8 / 97.0 | 74.1 / 74.1 | 21.3 / 20.4 | 89.8 / 89.7 | 15.0 / 15.0 |
-| ss | 81.7 / 81.8 | 72.2 / 72.1 | 17.9 / 17.1 | 89.8 / 89.7 | 15.0 / 15.0 |
-| ff | 122.3 / 122.8 | 76.4 / 76.4 | 26.9 / 25.9 | 89.8 / 89.6 | 15.0 / 15.0 |
+| tt | 106.7 / 106.9 | 74.4 / 74.2 | 23.3 / 22.3 | 89.7 / 89.5 | 16.4 / 16.4 |
+| ss | 90.1 / 90.2 | 72.5 / 72.3 | 19.6 / 18.8 | 89.7 / 89.6 | 16.4 / 16.4 |
+| ff | 134.8 / 135.3 | 76.6 / 76.4 | 29.5 / 28.4 | 89.7 / 89.5 | 16.3 / 16.3 |
 
-The simulated current is the VDD current less the 1 uA of IBIAS. The tail node sits at 0.329 to 0.344 V and the cascode node at 0.72 to 0.75 V over the corners, within 2 mV of the predictions. The non-dominant pole is at 394 MHz at ss against a crossover of 2.2 MHz, so the phase margin is close to 90 degrees everywhere.
-
-Note that this bench's output common mode is 1.684 to 1.700 V, because the replica half circuit rounds to whole fingers and runs at other densities than the OTA. The output common-mode row is checked in the stage benches, and the replica is to be sized from an output common-mode mismatch budget together with the OTA's own Monte Carlo.
+The simulated current is the VDD current less the 1 uA of IBIAS. The tail node sits at 0.328 to 0.339 V and the cascode node at 0.73 to 0.76 V over the corners, within 1 mV of the predictions, and the output common mode of this bench is 1.650 V against 1.650 V predicted. The non-dominant pole is at 337 MHz at ss against a crossover of 2.4 MHz, so the phase margin is close to 90 degrees everywhere.
 
 ## Agreement
 

@@ -1,0 +1,98 @@
+# OTA
+
+The stage's OTA is the fully differential telescopic cascode that reigm sizes from sizing/ota.toml, with a split tail, replica-made bias voltages and a switched-capacitor CMFB. doc/reigm.md describes the circuit and how it is sized. This page covers the cell as the stage uses it: its ports, its sizes, its benches and its mismatch budget.
+
+sizing/ota.json is the one source of the cell. `make sizing` writes it, and the schematic (xschem/ota.sch, by `reigm schematic`) and the layout generator (layout/ota.tcl) both read it, so a new sizing gives a new schematic and layout without edits.
+
+## Ports
+
+| port | direction | function |
+|---|---|---|
+| VDD, VSS | supply | 3.0 to 3.6 V, 0 V |
+| IBIAS | in | 1 uA, sunk by the cell |
+| INP, INN | in | inputs; the stage's summing nodes |
+| P1, P2 | in | sample and amplify phases, 0 to VDD, for the CMFB refresh |
+| VCM | in | output common-mode reference, 1.65 V |
+| CMFB | inout | CMFB control node, the gate of the sense device; the stage leaves it to the cell's capacitors, a bench may drive it |
+| VCMI | out | input common mode, for the reset of the summing nodes in P1 |
+| OUTP, OUTN | out | outputs, OUTP - OUTN = A (INP - INN) |
+
+## Sizes
+
+Every transistor is fingers of 2 um, each its own instance in the schematic.
+
+| devices | fingers | L (um) | role |
+|---|---|---|---|
+| M1A, M1B | 12 each | 0.6 | input pair |
+| M2A, M2B | 8 each | 1.0 | NMOS cascodes |
+| M3A, M3B | 8 each | 0.8 | PMOS cascodes |
+| M4A, M4B | 12 each | 1.5 | PMOS loads |
+| M5 | 12 | 4 | fixed tail, 12 mirror units of 0.5 uA |
+| M6 | 8 | 4 | CMFB sense device |
+| M1R to M6R | 6, 4, 4, 6, 3, 2 | as the OTA | VBREF half circuit, the OTA at a quarter of its current |
+| MB1, MB2, MB3 | 2, 1, 1 | 4, 4, 1.5 | IBIAS diode, VBP feed, VBP diode |
+| MV1, MV2 / MN1, MN2 / MP1, MP2 | 1 each | as the devices they copy | VCMI, VCN and VCP branches |
+| CMFB switches and inverters | 1 each | 0.5 | |
+
+The resistors RT, RN and RP are 627 kOhm, 1.45 MOhm and 762 kOhm of res_xhigh_po_0p69, and Cc and Cr are 50 fF MIM squares. Each row of matched devices (input pair, both cascode pairs, loads, tail) has a dummy finger at each end, which the schematic carries too, with every terminal on its rail.
+
+Note that the kit's m= is not a safe way to draw the fingers. The currents come out right, but the kit's mismatch draws one threshold for a whole m= instance, because the LVS netlist passes m and no mult. A schematic with m=12 devices gave an output common-mode sigma of 22.6 mV over 30 samples, where the per-finger schematic gives 9.0 mV (both `signoff sim signoff/stage.toml ota_ocm --schematic`).
+
+## Benches
+
+| bench | what it does | figures |
+|---|---|---|
+| ota_ac | .op and .ac with the CMFB closed by its continuous-time equivalent (CMFB = VBREF + the output common-mode error), P2 high, each output loaded by CL and the stage's Cf in series with Cs | dc_gain_db (the ota_gain row), pm_deg (the phase_margin stretch row, with beta from the OTA's own input capacitance at 1 MHz), gbw_mhz (at 100 times the -3 dB frequency), gm1_us (from the short-circuit output current), supply_ua, tail_v, vcmi_v, vbref_v, ocm_ct_v |
+| ota_ocm | the cell's own SC CMFB clocked at 1 MS/s in a flip-around loop with the stage's Cs = 875 fF and Cf = 125 fF, ideal switches, zero input; six periods | ocm_v, (OUTP + OUTN)/2 at 5.99 us, just before P2 ends; ocm_drift_mv, its change over the last period; cmfb_v, vbref_v, supply_ua |
+
+The ota_ocm bench starts the CMFB node and the outputs near their settled values, because the CMFB node has no DC path. Each P2 then halves what is left of the error, and the last period still moves by 1.3 to 4.7 mV, which is the accuracy of ocm_v. One run takes about 11 s of one core (`signoff sim`, on this machine). The rows ota_ocm (every corner) and ota_ocm_samples (30 samples at tt) hold ocm_v to 1.60 to 1.70 V.
+
+## Results
+
+Schematic figures are from `signoff sim signoff/stage.toml ota_ac --schematic` and `... ota_ocm --schematic`, the predictions from sizing/ota.json. The signoff corners have the specification's resistor and capacitor corners, which reigm's tables at ss and ff do not, so the tail voltage moves more there. The extracted column waits for the layout.
+
+| corner | figure | reigm | schematic | extracted |
+|---|---|---|---|---|
+| typical | DC gain (dB) | 74.4 | 74.2 | not built |
+| | phase margin (deg) | 89.7 | 89.6 | not built |
+| | gm1 (uS) | 106.7 | 103.9 (short-circuit current) | not built |
+| | GBW (MHz) | 23.3 | 22.7 | not built |
+| | supply (uA, with IBIAS) | 17.4 | 17.4 | not built |
+| | ocm_v (V) | 1.650 (continuous-time) | 1.671 | not built |
+| slow_hot_low | DC gain (dB) | 72.5 | 72.3 | not built |
+| | GBW (MHz) | 19.6 | 18.9 | not built |
+| | phase margin (deg) | 89.7 | 89.7 | not built |
+| | ocm_v (V) | 1.650 | 1.660 | not built |
+| fast_cold_high | DC gain (dB) | 76.6 | 76.3 | not built |
+| | GBW (MHz) | 29.5 | 29.0 | not built |
+| | phase margin (deg) | 89.7 | 89.6 | not built |
+| | ocm_v (V) | 1.650 | 1.685 | not built |
+
+The SC CMFB settles 10 to 35 mV above the continuous-time value (1.650 V), mostly from charge injection of its switches, which reigm does not predict. The bench cannot print the current of each branch on the extracted netlist, where the devices are renumbered, so it prints the supply current and the bias node voltages instead.
+
+## Output common-mode mismatch budget
+
+The SC CMFB holds CMFB at VBREF plus the output common-mode error, so any difference between the gate voltage that the sense device needs and VBREF reaches the output one to one. We budget a sigma of 10 mV for it, a third of what is left of the 50 mV window after about 20 mV of systematic offset.
+
+IBIAS and VBP errors reach the OTA and its replica alike, because the replica is the OTA at a quarter of the current in every branch (loads, fixed tail and sense device), so their effect cancels. What remains is the threshold mismatch of the sense devices, the fixed tails and the loads. reigm predicts it from the Pelgrom coefficients of its tables, with each threshold weighted by gm over the sense device's gm of its own half, and takes the largest replica ratio (the least current) that meets the budget. The sensitivities below were measured in a probe run, by shifting each device's threshold by 1 mV in the typical ota_ac deck (an alter of delvto, not kept as a test).
+
+| device | area (um2) | sigma of VT (mV) | sensitivity, measured (mV/mV) | share of the output sigma (mV) |
+|---|---|---|---|---|
+| M4A, M4B | 36 each | 2.15 | +1.23 each | 2.6 each |
+| M4R | 18 | 3.04 | -2.53 | 7.7 |
+| M5 | 96 | 0.84 | +1.19 | 1.0 |
+| M5R | 24 | 1.68 | -1.19 | 2.0 |
+| M6 | 64 | 1.03 | +1.01 | 1.0 |
+| M6R | 16 | 2.06 | -1.01 | 2.1 |
+| the bias and replica branches | | | below 0.025 | |
+
+The root sum is 9.1 mV, and reigm's prediction in sizing/ota.json is 9.0 mV. The 30 fixed-seed samples of ota_ocm_samples (`signoff sim ... ota_ocm --schematic`) gave a sigma of 9.0 mV, from 1.654 to 1.690 V, all inside the row. A replica at 1/6 of the current would have given 12.2 mV and one at 1/8 15.4 mV, so the replica takes 2.9 uA of the budget.
+
+## Faults
+
+| fault | patch | expected | result |
+|---|---|---|---|
+| cmfb_quarter_width | M6 fingers of 0.5 um in sizing/ota.json | spec:ota_ocm fails | on the schematic ocm_v moved to 1.858, 1.908 and 1.810 V (typical, slow_hot_low, fast_cold_high) |
+| input_pair_min_length | M1 at L = 0.5 um in sizing/ota.json | spec:ota_gain, not expected to fail | on the schematic the gain fell to 70.5, 68.9 and 72.4 dB, above the 60 dB row, so it is not caught and stands in signoff/pending |
+
+The results above are schematic runs of a patched copy (`signoff sim` with the patch applied and `make -B xschem/ota.sch build/netlist/ota.spice`). The sign-off run applies each patch and rebuilds the schematic and the layout, and needs the layout.
