@@ -92,7 +92,7 @@ Findings
      - the [[fault]] entry lut_wrong_axis, whose patch reads the small-signal
        columns through a wrongly ordered (VSB, VDS) index; the agreement test
        is its command and its says text is the tolerance report. On a patched
-       copy six cases missed their gain by 44 to 75%. Four others could no
+       copy six cases missed their gain by 60 to 77%. Four others could no
        longer be sized to their gain row, which the test reports beside the
        tolerance misses.
    * - R7

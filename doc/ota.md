@@ -38,6 +38,22 @@ The resistors RT, RN and RP are 627 kOhm, 1.45 MOhm and 762 kOhm of res_xhigh_po
 
 Note that the kit's m= is not a safe way to draw the fingers. The currents come out right, but the kit's mismatch draws one threshold for a whole m= instance, because the LVS netlist passes m and no mult. A schematic with m=12 devices gave an output common-mode sigma of 22.6 mV over 30 samples, where the per-finger schematic gives 9.0 mV (both `signoff sim signoff/stage.toml ota_ocm --schematic`).
 
+## Layout
+
+layout/ota.tcl places every finger as its own kit device (nf 1, at the finger width of the parameter file) and routes the cell with metal1 and metal2 tracks, metal3 columns and metal4 bridges. The cell is 139.0 by 68.8 um (9566 um2). Its rows, from the bottom up, are:
+
+| row | contents |
+|---|---|
+| 1 | the tail: M5, M6, M6R, M5R, M6, M5, so that M6 sits beside its replica, with a dummy at each end |
+| 2 | the input pair in ABBA order with a dummy at each end, then M1R and the NMOS bias devices |
+| 3 | the NMOS cascodes, M2R and the NMOS CMFB switches |
+| 4 | the PMOS cascodes, M3R, the PMOS bias devices and the PMOS switches |
+| 5 | the PMOS loads and M4R |
+
+Each group has its own tap ring, tied to VSS or VDD, with an n-well around the PMOS groups. The resistors lie in one ringed block to the right, with the four MIM capacitors above it beside the switches. The input row is turned so that the INP and INN gate tracks face the tail row, away from the outputs, and a VSS track runs between them. In the extracted netlist INP and INN have no capacitance to OUTP or OUTN, and 1.8 fF to each other. INP and INN are metal2 pins on the left edge, VSS and IBIAS metal3 pins on the bottom edge and the other ports metal3 pins on the top edge.
+
+When a sizing leaves the router no room, the generator stops with the net it could not route, so make fails rather than writing an open net.
+
 ## Benches
 
 | bench | what it does | figures |
@@ -49,24 +65,24 @@ The ota_ocm bench starts the CMFB node and the outputs near their settled values
 
 ## Results
 
-Schematic figures are from `signoff sim signoff/stage.toml ota_ac --schematic` and `... ota_ocm --schematic`, the predictions from sizing/ota.json. The signoff corners have the specification's resistor and capacitor corners, which reigm's tables at ss and ff do not, so the tail voltage moves more there. The extracted column waits for the layout.
+Schematic figures are from `signoff sim signoff/stage.toml ota_ac --schematic` and `... ota_ocm --schematic`, extracted figures from the whole `signoff run signoff/stage.toml` of .ci/run on a clean clone, and the predictions from sizing/ota.json. The signoff corners have the specification's resistor and capacitor corners, which reigm's tables at ss and ff do not, so the tail voltage moves more there. The extraction is capacitance only, so the DC gain does not move. The wiring adds about 15 fF at each input (Cin of 62 fF against 46 fF on the schematic) and some load at the outputs, which costs 11% of the GBW.
 
 | corner | figure | reigm | schematic | extracted |
 |---|---|---|---|---|
-| typical | DC gain (dB) | 74.4 | 74.2 | not built |
-| | phase margin (deg) | 89.7 | 89.6 | not built |
-| | gm1 (uS) | 106.7 | 103.9 (short-circuit current) | not built |
-| | GBW (MHz) | 23.3 | 22.7 | not built |
-| | supply (uA, with IBIAS) | 17.4 | 17.4 | not built |
-| | ocm_v (V) | 1.650 (continuous-time) | 1.671 | not built |
-| slow_hot_low | DC gain (dB) | 72.5 | 72.3 | not built |
-| | GBW (MHz) | 19.6 | 18.9 | not built |
-| | phase margin (deg) | 89.7 | 89.7 | not built |
-| | ocm_v (V) | 1.650 | 1.660 | not built |
-| fast_cold_high | DC gain (dB) | 76.6 | 76.3 | not built |
-| | GBW (MHz) | 29.5 | 29.0 | not built |
-| | phase margin (deg) | 89.7 | 89.6 | not built |
-| | ocm_v (V) | 1.650 | 1.685 | not built |
+| typical | DC gain (dB) | 74.4 | 74.2 | 74.2 |
+| | phase margin (deg) | 89.7 | 89.6 | 89.4 |
+| | gm1 (uS) | 106.7 | 103.9 (short-circuit current) | 103.9 |
+| | GBW (MHz) | 23.3 | 22.7 | 20.3 |
+| | supply (uA, with IBIAS) | 17.4 | 17.4 | 17.4 |
+| | ocm_v (V) | 1.650 (continuous-time) | 1.671 | 1.667 |
+| slow_hot_low | DC gain (dB) | 72.5 | 72.3 | 72.3 |
+| | GBW (MHz) | 19.6 | 18.9 | 16.9 |
+| | phase margin (deg) | 89.7 | 89.7 | 89.5 |
+| | ocm_v (V) | 1.650 | 1.660 | 1.656 |
+| fast_cold_high | DC gain (dB) | 76.6 | 76.3 | 76.3 |
+| | GBW (MHz) | 29.5 | 29.0 | 25.9 |
+| | phase margin (deg) | 89.7 | 89.6 | 89.4 |
+| | ocm_v (V) | 1.650 | 1.685 | 1.682 |
 
 The SC CMFB settles 10 to 35 mV above the continuous-time value (1.650 V), mostly from charge injection of its switches, which reigm does not predict. The bench cannot print the current of each branch on the extracted netlist, where the devices are renumbered, so it prints the supply current and the bias node voltages instead.
 
@@ -86,13 +102,13 @@ IBIAS and VBP errors reach the OTA and its replica alike, because the replica is
 | M6R | 16 | 2.06 | -1.01 | 2.1 |
 | the bias and replica branches | | | below 0.025 | |
 
-The root sum is 9.1 mV, and reigm's prediction in sizing/ota.json is 9.0 mV. The 30 fixed-seed samples of ota_ocm_samples (`signoff sim ... ota_ocm --schematic`) gave a sigma of 9.0 mV, from 1.654 to 1.690 V, all inside the row. A replica at 1/6 of the current would have given 12.2 mV and one at 1/8 15.4 mV, so the replica takes 2.9 uA of the budget.
+The root sum is 9.1 mV, and reigm's prediction in sizing/ota.json is 9.0 mV. The 30 fixed-seed samples of ota_ocm_samples gave a sigma of 9.0 mV on the schematic (`signoff sim ... ota_ocm --schematic`, 1.654 to 1.690 V) and 8.5 mV on the extracted layout (the sign-off run, 1.655 to 1.692 V, mean 1.668 V), all inside the row. A replica at 1/6 of the current would have given 12.2 mV and one at 1/8 15.4 mV, so the replica takes 2.9 uA of the budget.
 
 ## Faults
 
 | fault | patch | expected | result |
 |---|---|---|---|
-| cmfb_quarter_width | M6 fingers of 0.5 um in sizing/ota.json | spec:ota_ocm fails | on the schematic ocm_v moved to 1.858, 1.908 and 1.810 V (typical, slow_hot_low, fast_cold_high) |
-| input_pair_min_length | M1 at L = 0.5 um in sizing/ota.json | spec:ota_gain, not expected to fail | on the schematic the gain fell to 70.5, 68.9 and 72.4 dB, above the 60 dB row, so it is not caught and stands in signoff/pending |
+| cmfb_quarter_width | M6 fingers of 0.5 um in sizing/ota.json | spec:ota_ocm fails | caught: ocm_v moved to 1.891, 1.947 and 1.837 V (typical, slow_hot_low, fast_cold_high) |
+| input_pair_min_length | M1 at L = 0.5 um in sizing/ota.json | spec:ota_gain, not expected to fail | not caught: the gain fell to 70.5, 68.9 and 72.4 dB, above the 60 dB row, so it stands in signoff/pending |
 
-The results above are schematic runs of a patched copy (`signoff sim` with the patch applied and `make -B xschem/ota.sch build/netlist/ota.spice`). The sign-off run applies each patch and rebuilds the schematic and the layout, and needs the layout.
+The results are from the faults group of the sign-off run of .ci/run, which applies each patch to a copy, rebuilds the schematic and the layout with `make -B xschem/ota.sch build/netlist/ota.spice build/gds/ota.gds`, extracts it and runs the row's bench.
