@@ -43,24 +43,25 @@ clb outn 0 {cload}
 xdut vdd vss ibias sump sumn p1 p2 vcm cmfb vcmi outp outn ota
 
 * The CMFB node has no DC path but leakage, so it and the outputs start near
-* their settled values. Each P2 then halves what is left of the error.
+* their settled values. Each P2 then halves what is left of the error. The
+* 10 ns step limit keeps a run near 6 s; against 0.5 ns it moved ocm_v by 0.4 mV.
 .ic v(cmfb)=0.97 v(outp)={vcm} v(outn)={vcm}
 
 .control
 set num_threads=1
-tran 0.5n 6u
+tran 5n 10u 0 10n
 let ocm = (v(outp) + v(outn))/2
-meas tran ocm_last find ocm at=5.99u
-meas tran ocm_before find ocm at=4.99u
+meas tran ocm_last find ocm at=9.99u
+meas tran ocm_before find ocm at=8.99u
 let ocm_v = ocm_last
 let ocm_drift_mv = (ocm_last - ocm_before)*1000
 echo "ocm_v = $&ocm_v"
 echo "ocm_drift_mv = $&ocm_drift_mv"
-meas tran cmfb_v find v(cmfb) at=5.99u
-meas tran vbref_v find v(xdut.vbref) at=5.99u
-meas tran tail_v find v(xdut.tail) at=5.99u
-meas tran rtail_v find v(xdut.rtail) at=5.99u
-meas tran supply_avg avg i(vdd) from=5u to=6u
+meas tran cmfb_v find v(cmfb) at=9.99u
+meas tran vbref_v find v(xdut.vbref) at=9.99u
+meas tran tail_v find v(xdut.tail) at=9.99u
+meas tran rtail_v find v(xdut.rtail) at=9.99u
+meas tran supply_avg avg i(vdd) from=9u to=10u
 let supply_ua = -supply_avg*1e6
 echo "supply_ua = $&supply_ua"
 .endc

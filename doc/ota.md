@@ -36,7 +36,7 @@ Every transistor is fingers of 2 um, each its own instance in the schematic.
 
 The resistors RT, RN and RP are 627 kOhm, 1.45 MOhm and 762 kOhm of res_xhigh_po_0p69, and Cc and Cr are 50 fF MIM squares. Each row of matched devices (input pair, both cascode pairs, loads, tail) has a dummy finger at each end, which the schematic carries too, with every terminal on its rail.
 
-Note that the kit's m= is not a safe way to draw the fingers. The currents come out right, but the kit's mismatch draws one threshold for a whole m= instance, because the LVS netlist passes m and no mult. A schematic with m=12 devices gave an output common-mode sigma of 22.6 mV over 30 samples, where the per-finger schematic gives 9.0 mV (both `signoff sim signoff/stage.toml ota_ocm --schematic`).
+Note that the kit's m= is not a safe way to draw the fingers. The currents come out right, but the kit's mismatch draws one threshold for a whole m= instance, because the LVS netlist passes m and no mult. A schematic with m=12 devices gave an output common-mode sigma of 22.6 mV over 30 samples, where the per-finger schematic gave 9.0 mV (both `signoff sim signoff/stage.toml ota_ocm --schematic`, with a six-period version of the bench).
 
 ## Layout
 
@@ -59,9 +59,9 @@ When a sizing leaves the router no room, the generator stops with the net it cou
 | bench | what it does | figures |
 |---|---|---|
 | ota_ac | .op and .ac with the CMFB closed by its continuous-time equivalent (CMFB = VBREF + the output common-mode error), P2 high, each output loaded by CL and the stage's Cf in series with Cs | dc_gain_db (the ota_gain row), pm_deg (the phase_margin stretch row, with beta from the OTA's own input capacitance at 1 MHz), gbw_mhz (at 100 times the -3 dB frequency), gm1_us (from the short-circuit output current), supply_ua, tail_v, vcmi_v, vbref_v, ocm_ct_v |
-| ota_ocm | the cell's own SC CMFB clocked at 1 MS/s in a flip-around loop with the stage's Cs = 875 fF and Cf = 125 fF, ideal switches, zero input; six periods | ocm_v, (OUTP + OUTN)/2 at 5.99 us, just before P2 ends; ocm_drift_mv, its change over the last period; cmfb_v, vbref_v, supply_ua |
+| ota_ocm | the cell's own SC CMFB clocked at 1 MS/s in a flip-around loop with the stage's Cs = 875 fF and Cf = 125 fF, ideal switches, zero input; ten periods | ocm_v, (OUTP + OUTN)/2 at 9.99 us, just before P2 ends; ocm_drift_mv, its change over the last period; cmfb_v, vbref_v, tail_v, supply_ua |
 
-The ota_ocm bench starts the CMFB node and the outputs near their settled values, because the CMFB node has no DC path. Each P2 then halves what is left of the error, and the last period still moves by 1.3 to 4.7 mV, which is the accuracy of ocm_v. One run takes about 11 s of one core (`signoff sim`, on this machine). The rows ota_ocm (every corner) and ota_ocm_samples (30 samples at tt) hold ocm_v to 1.60 to 1.70 V.
+The ota_ocm bench starts the CMFB node and the outputs near their settled values, because the CMFB node has no DC path. Each P2 then halves what is left of the error, and over the last period ocm_v moves by 0.25 mV at most. The transient takes steps of at most 10 ns, which moved ocm_v by 0.4 mV against 0.5 ns steps and cut a run of six periods on the extracted netlist from 19 s to under 4 s. One run of the ten periods takes 5.3 s on the extracted netlist (one sample, run alone on this machine). The rows ota_ocm (every corner) and ota_ocm_samples (30 samples at tt) hold ocm_v to 1.60 to 1.70 V.
 
 ## Results
 
@@ -74,15 +74,15 @@ Schematic figures are from `signoff sim signoff/stage.toml ota_ac --schematic` a
 | | gm1 (uS) | 106.7 | 103.9 (short-circuit current) | 103.9 |
 | | GBW (MHz) | 23.3 | 22.7 | 20.3 |
 | | supply (uA, with IBIAS) | 17.4 | 17.4 | 17.4 |
-| | ocm_v (V) | 1.650 (continuous-time) | 1.671 | 1.667 |
+| | ocm_v (V) | 1.650 (continuous-time) | 1.672 | 1.669 |
 | slow_hot_low | DC gain (dB) | 72.5 | 72.3 | 72.3 |
 | | GBW (MHz) | 19.6 | 18.9 | 16.9 |
 | | phase margin (deg) | 89.7 | 89.7 | 89.5 |
-| | ocm_v (V) | 1.650 | 1.660 | 1.656 |
+| | ocm_v (V) | 1.650 | 1.661 | 1.658 |
 | fast_cold_high | DC gain (dB) | 76.6 | 76.3 | 76.3 |
 | | GBW (MHz) | 29.5 | 29.0 | 25.9 |
 | | phase margin (deg) | 89.7 | 89.6 | 89.4 |
-| | ocm_v (V) | 1.650 | 1.685 | 1.682 |
+| | ocm_v (V) | 1.650 | 1.684 | 1.684 |
 
 The SC CMFB settles 10 to 35 mV above the continuous-time value (1.650 V), mostly from charge injection of its switches, which reigm does not predict. The bench cannot print the current of each branch on the extracted netlist, where the devices are renumbered, so it prints the supply current and the bias node voltages instead.
 
@@ -102,13 +102,13 @@ IBIAS and VBP errors reach the OTA and its replica alike, because the replica is
 | M6R | 16 | 2.06 | -1.01 | 2.1 |
 | the bias and replica branches | | | below 0.025 | |
 
-The root sum is 9.1 mV, and reigm's prediction in sizing/ota.json is 9.0 mV. The 30 fixed-seed samples of ota_ocm_samples gave a sigma of 9.0 mV on the schematic (`signoff sim ... ota_ocm --schematic`, 1.654 to 1.690 V) and 8.5 mV on the extracted layout (the sign-off run, 1.655 to 1.692 V, mean 1.668 V), all inside the row. A replica at 1/6 of the current would have given 12.2 mV and one at 1/8 15.4 mV, so the replica takes 2.9 uA of the budget.
+The root sum is 9.1 mV, and reigm's prediction in sizing/ota.json is 9.0 mV. The 30 fixed-seed samples of ota_ocm_samples gave a sigma of 9.1 mV on the schematic (`signoff sim ... ota_ocm --schematic`, 1.655 to 1.691 V) and 8.5 mV on the extracted layout (the sign-off run, 1.657 to 1.695 V, mean 1.671 V), all inside the row. A replica at 1/6 of the current would have given 12.2 mV and one at 1/8 15.4 mV, so the replica takes 2.9 uA of the budget.
 
 ## Faults
 
 | fault | patch | expected | result |
 |---|---|---|---|
-| cmfb_quarter_width | M6 fingers of 0.5 um in sizing/ota.json | spec:ota_ocm fails | caught: ocm_v moved to 1.891, 1.947 and 1.837 V (typical, slow_hot_low, fast_cold_high) |
+| cmfb_quarter_width | M6 fingers of 0.5 um in sizing/ota.json | spec:ota_ocm fails | caught: ocm_v moved to 1.891, 1.947 and 1.836 V (typical, slow_hot_low, fast_cold_high) |
 | input_pair_min_length | M1 at L = 0.5 um in sizing/ota.json | spec:ota_gain, not expected to fail | not caught: the gain fell to 70.5, 68.9 and 72.4 dB, above the 60 dB row, so it stands in signoff/pending |
 
 The results are from the faults group of the sign-off run of .ci/run, which applies each patch to a copy, rebuilds the schematic and the layout with `make -B xschem/ota.sch build/netlist/ota.spice build/gds/ota.gds`, extracts it and runs the row's bench.

@@ -219,7 +219,7 @@ Over the 12 comparisons (ten cases at tt, the stage's OTA also at ss and ff) the
 
 GBW always comes out high, because CL,eff leaves out the junctions of the CMFB switches and the bottom-plate parasitics of Cc and Cr. That matters most for the smallest load (fast_high_gain, 0.2 pF). Note also that every design but fast_high_gain has a phase margin near 90 degrees, so the phase margin comparison tests the second pole weakly.
 
-The planted fault tests/faults/lut_wrong_axis.patch makes the lookup read its output conductance, body effect and capacitance columns through a wrongly ordered (VSB, VDS) index. The [[fault]] entry lut_wrong_axis runs the agreement test on the patched copy and expects its tolerance report. In a run on a patched copy of this commit, six cases missed their DC gain by 60 to 77% and four could no longer be sized to their gain row, which the test reports as well. The sign-off run of .ci/run catches it.
+The planted fault tests/faults/lut_wrong_axis.patch makes the lookup read its output conductance, body effect and capacitance columns through a wrongly ordered (VSB, VDS) index. The [[fault]] entry lut_wrong_axis runs the agreement test on the patched copy and expects its tolerance report. In a run on a patched copy of the code as it stands with this page, six cases missed their DC gain by 60 to 77% and four could no longer be sized to their gain row, which the test reports as well. The sign-off run of .ci/run catches it.
 
 ## OTA tests
 
