@@ -140,7 +140,7 @@ def read_requirements(path):
     requirement["ocm_sigma"] = number(cmfb, "ocm_sigma", path) if "ocm_sigma" in cmfb \
         else OCM_SIGMA
     choices = dict(CHOICES)
-    for key, value in raw.get("choices", {}).items():
+    for key in raw.get("choices", {}):
         if key not in CHOICES:
             raise RequirementError(f"{path}: [choices] {key} is not a design choice")
         choices[key] = number(Section("choices", raw["choices"]), key, path)
@@ -352,12 +352,10 @@ def build(requirement, core, open_table, lengths=None):
     # NMOS fingers to run the PMOS load at its design current density.
     unit = requirement["ibias"] / choices["ibias_fingers"]
     devices["MB1"] = device(NFET, int(choices["ibias_fingers"]), lt, "IBIAS diode", True)
-    vbn = solve_diode(nfet, lt, 0.0, requirement["ibias"], devices["MB1"]["w"])["vgs"]
     feed_fingers = max(1, round(FINGER * load["id_w"] / unit))
     devices["MB2"] = device(NFET, feed_fingers, lt, "VBP feed", True)
     devices["MB3"] = device(PFET, 1, l4, "VBP diode", True)
     punit = feed_fingers * unit
-    vbp = solve_diode(pfet, l4, 0.0, punit, FINGER, load["vgs"])["vgs"]
     # matched pairs take even finger counts, so that one ABBA row is common centroid
     devices["M4"] = device(PFET, even(current / punit), l4, "PMOS load", True)
     current = devices["M4"]["nf"] * punit
@@ -418,11 +416,9 @@ def build(requirement, core, open_table, lengths=None):
             break
     if not options:
         raise InfeasibleError("output common mode: no replica ratio divides the load fingers")
-    sigma, ratio, devices = min(options, key=lambda option: (option[0] > requirement["ocm_sigma"],
-                                                              -option[1] if option[0] <=
-                                                              requirement["ocm_sigma"]
-                                                              else option[0]))
-    fixed_current = devices["M5"]["nf"] * unit
+    # the loop stops at the first ratio within budget; failing that, the least sigma
+    met = [option for option in options if option[0] <= requirement["ocm_sigma"]]
+    sigma, ratio, devices = met[0] if met else min(options, key=lambda option: option[0])
     replica_current = 2 * current / ratio
     mismatch = {"ocm_sigma": sigma, "replica_ratio": ratio,
                 "options": {option[1]: option[0] for option in options}}
