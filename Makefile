@@ -42,12 +42,18 @@ $(TABLES): $(SWEEP_SOURCES) | setup
 plots: $(TABLES)
 	$(REIGM) plot --tables build/tables --out doc/figures
 
-# the stage's OTA as reigm sizes it; its schematic and parameter file are committed
+# the stage's OTA and comparator as reigm sizes them; their schematics and
+# parameter files are committed
 sizing: $(TABLES)
 	$(REIGM) size sizing/ota.toml --params sizing/ota.json --schematic xschem/ota.sch
+	$(REIGM) size sizing/comparator.toml --params sizing/comparator.json \
+		--schematic xschem/comparator.sch
 
-# schematic and layout of the OTA both come from its parameter file
+# schematic and layout of each sized block come from its parameter file
 xschem/ota.sch: sizing/ota.json | setup
+	$(REIGM) schematic $< $@
+
+xschem/comparator.sch: sizing/comparator.json | setup
 	$(REIGM) schematic $< $@
 
 netlists: $(NETLISTS)

@@ -10,14 +10,14 @@ ngspice run of one or two devices on the kit's models, and the plan was then
 fixed as stated in the design review of the plan. No limit of the
 specification was changed.
 
-So far we have built the reigm device tables, lookups and OTA sizing
-(doc/reigm.md),
-the MDAC capacitor array (cell mdac_caps, with the bench mdac_gain, which
-checks the flip-around gain of each side with an ideal amplifier on the
-extracted array, 8 within 0.5% at every corner) and the reference ladder
-(cell ref_ladder, with the bench ladder_taps). The OTA, the comparator, the
-stage, the stage benches and the comparator sizing do not exist yet, so most
-rows below name a test that is not built yet.
+So far we have built the reigm device tables, lookups, OTA sizing and
+comparator sizing (doc/reigm.md), the MDAC capacitor array (cell mdac_caps,
+with the bench mdac_gain, which checks the flip-around gain of each side with
+an ideal amplifier on the extracted array, 8 within 0.5% at every corner),
+the reference ladder (cell ref_ladder, with the bench ladder_taps) and the OTA
+(cell ota, doc/ota.md). The comparator's layout and benches, the stage and the
+stage benches do not exist yet, so most rows below name a test that is not
+built yet.
 
 Findings
 --------
@@ -51,8 +51,11 @@ Findings
      - Budget of 7 mV random sigma and 5 mV systematic offset. The
        preamplifier has a gain of 6 or more and a time constant of 7 ns or
        less at about 1.8 uA each. The current budget was redone (34.7 uA).
-     - cmp_offset rows and the reigm comparator predictions against that
-       bench; not built yet
+     - cmp_offset rows, not built yet. reigm's comparator sizing checks
+       its offset prediction against a 30-sample Monte Carlo of the
+       schematic. The comparator now stores the preamplifier's offset on its
+       input capacitors, so the pair counts divided by 1 + A and a gain of 3
+       to 5 is enough (doc/reigm.md)
    * - R3
      - A diode-connected VBREF replica runs near 1 V VDS while the sense
        device sits at 0.28 V. The SC CMFB passes the gate difference to the

@@ -7,7 +7,7 @@ from concurrent.futures import ProcessPoolExecutor, as_completed
 import json
 from pathlib import Path
 
-from . import kit, lookup, ota, plot, spice, sweep, tables, verify
+from . import comparator, comparator_verify, kit, lookup, ota, plot, spice, sweep, tables, verify
 
 ERRORS = (kit.KitError, spice.SimulationError, tables.TableError, lookup.RangeError,
           ota.RequirementError, ota.InfeasibleError)
@@ -52,14 +52,35 @@ def run_lookup(arguments):
         print(f"{name} = {point[name]:.5g}")
 
 
+def block_of_requirement(path):
+    """The block a requirement file sizes: a comparator says so, the OTA is the default."""
+    _, raw = ota.load_requirement_file(path)
+    return comparator if raw.get("block") == "comparator" else ota
+
+
+def read_params(path):
+    try:
+        return json.loads(Path(path).read_text())
+    except (OSError, json.JSONDecodeError) as error:
+        raise ota.RequirementError(f"parameter file {path} cannot be read: {error}") from None
+
+
 def run_size(arguments):
-    requirement = ota.read_requirements(arguments.requirement)
-    design = ota.size(requirement, arguments.tables)
+    block = block_of_requirement(arguments.requirement)
+    requirement = block.read_requirements(arguments.requirement)
+    design = block.size(requirement, arguments.tables)
     out = Path(arguments.out)
     params = Path(arguments.params) if arguments.params else out / f"{design['name']}.json"
     schematic = Path(arguments.schematic) if arguments.schematic else out / f"{design['name']}.sch"
-    ota.write(design, params, schematic)
+    block.write(design, params, schematic)
     for corner, prediction in design["predictions"].items():
+        if block is comparator:
+            print(f"{corner}: offset sigma {prediction['offset_sigma'] * 1e3:.2f} mV, preamplifier "
+                  f"gain {prediction['preamp_gain']:.2f} and time constant "
+                  f"{prediction['preamp_tau'] * 1e9:.2f} ns, decision time "
+                  f"{prediction['decision_time'] * 1e9:.2f} ns, "
+                  f"{prediction['current'] * 1e6:.2f} uA")
+            continue
         print(f"{corner}: gm1 {prediction['gm1'] * 1e6:.1f} uS, DC gain "
               f"{prediction['dc_gain_db']:.1f} dB, GBW {prediction['gbw_hz'] / 1e6:.2f} MHz, "
               f"phase margin {prediction['phase_margin_deg']:.1f} deg, "
@@ -68,23 +89,39 @@ def run_size(arguments):
 
 
 def run_schematic(arguments):
-    print(f"wrote {ota.write_schematic(arguments.params, arguments.schematic)}")
+    block = comparator if read_params(arguments.params).get("block") == "comparator" else ota
+    print(f"wrote {block.write_schematic(arguments.params, arguments.schematic)}")
 
 
 def run_verify(arguments):
-    design = json.loads(Path(arguments.params).read_text())
+    design = read_params(arguments.params)
+    is_comparator = design.get("block") == "comparator"
+    checker = comparator_verify if is_comparator else verify
     schematic = Path(arguments.schematic)
     misses = 0
     for corner in arguments.corner:
         if corner not in design["predictions"]:
             raise kit.KitError(f"{arguments.params} has no predictions at {corner}")
-        simulated = verify.simulate(design, schematic, corner,
-                                    Path(arguments.runs) / f"{design['name']}_{corner}")
-        rows = verify.compare(design, simulated, corner)
-        print(verify.report(design["name"], corner, rows))
+        simulated = checker.simulate(design, schematic, corner,
+                                     Path(arguments.runs) / f"{design['name']}_{corner}")
+        rows = checker.compare(design, simulated, corner)
+        print(checker.report(design["name"], corner, rows))
         misses += sum(not row["within"] for row in rows)
+    if is_comparator and arguments.samples:
+        start = time.monotonic()
+        monte = comparator_verify.monte_carlo(design, schematic,
+                                              Path(arguments.runs) / f"{design['name']}_mc",
+                                              arguments.samples, arguments.jobs)
+        rows = comparator_verify.compare(design, monte, "tt")
+        systematic = comparator_verify.systematic_check(design, monte)
+        print(comparator_verify.report(design["name"], f"tt, {arguments.samples} samples",
+                                       rows, systematic))
+        print(f"offset mean {monte['offset_mean'] * 1e3:.2f} mV, worst sample "
+              f"{max(map(abs, monte['offsets'])) * 1e3:.2f} mV, "
+              f"{time.monotonic() - start:.1f} s")
+        misses += sum(not row["within"] for row in rows) + (not systematic["within"])
     if misses:
-        print(f"{misses} figures outside the 15% agreement tolerance")
+        print(f"{misses} figures outside their agreement tolerance")
         sys.exit(1)
 
 
@@ -139,6 +176,9 @@ def parser():
     verify_command.add_argument("schematic")
     verify_command.add_argument("--corner", nargs="+", default=["tt"])
     verify_command.add_argument("--runs", default="build/verify")
+    verify_command.add_argument("--samples", type=int, default=comparator_verify.SAMPLES,
+                                help="Monte Carlo samples of a comparator's offset, 0 for none")
+    verify_command.add_argument("--jobs", type=int, default=1)
     verify_command.set_defaults(run=run_verify)
     return top
 

@@ -1,5 +1,7 @@
 """Devices, corners and sweep grid of the SKY130 thick-oxide tables."""
 import os
+import re
+import tempfile
 from pathlib import Path
 
 import numpy as np
@@ -13,7 +15,7 @@ DEVICES = {
 CORNERS = {"tt": 27.0, "ss": 85.0, "ff": -40.0}
 
 LENGTHS = (0.5, 0.6, 0.8, 1.0, 1.5, 2.0, 3.0, 4.0)
-VSB = (0.0, 0.3, 0.6, 1.0, 1.5)
+VSB = (0.0, 0.3, 0.6, 1.0, 1.5, 2.0, 2.5)
 VGS = (0.0, 3.3, 0.025)
 VDS = (0.05, 3.3, 0.05)
 
@@ -74,3 +76,78 @@ def model_library(kit=DEFAULT_KIT):
 
 def model_name(device):
     return f"sky130_fd_pr__{device}"
+
+
+# Sections of the combined library that reigm's own runs use, and the files of a
+# section that hold no model of the devices we draw (other FETs, BJTs, diodes,
+# legacy discrete cells and the linear resistor variants).
+FAST_SECTIONS = ("tt", "ss", "ff", "tt_mm", "ss_mm", "ff_mm")
+FAST_SKIPPED = ("models_bjt.spice", "models_diodes.spice", "corners/", "__lin.spice")
+FAST_DEVICES = ("nfet_g5v0d10v5", "pfet_g5v0d10v5")
+
+
+def fast_library(kit=DEFAULT_KIT, folder=None):
+    """A library of the kit's sections that loads in 0.1 s instead of 6 s.
+
+    It includes the kit's own files by path, except that models_fet.spice is
+    cut to the subcircuits of FAST_DEVICES, written at run time to a folder
+    outside the repository. Every model and parameter is the kit's; tests
+    compare an operating point and a mismatch draw with the combined library.
+    """
+    library = model_library(kit)
+    base = library.parent
+    folder = Path(folder or os.environ.get("REIGM_MODELS") or
+                  Path(tempfile.gettempdir()) / f"reigm-models-{os.getuid()}") / kit
+    stamp = f"{library.stat().st_mtime_ns}-{(base / 'continuous' / 'models_fet.spice').stat().st_size}"
+    path = folder / f"fast-{stamp}.lib.spice"
+    if path.is_file():
+        return path
+    folder.mkdir(parents=True, exist_ok=True)
+    fets = (base / "continuous" / "models_fet.spice").read_text().splitlines()
+    kept = []
+    for device in FAST_DEVICES:
+        name = model_name(device)
+        starts = [k for k, line in enumerate(fets)
+                  if re.match(rf"\.subckt\s+{name}\s", line)]
+        if len(starts) != 1:
+            raise KitError(f"models_fet.spice of {kit} has {len(starts)} subcircuits {name}")
+        end = next((k for k in range(starts[0], len(fets))
+                    if re.match(rf"\.ends\b", fets[k])), None)
+        if end is None:
+            raise KitError(f"models_fet.spice of {kit}: {name} has no .ends")
+        kept += fets[starts[0]:end + 1]
+    fet_path = folder / f"fets-{stamp}.spice"
+
+    sections, current = {}, None
+    for line in library.read_text().splitlines():
+        opening = re.match(r"\.lib\s+(\w+)\s*$", line)
+        if opening:
+            current = opening.group(1)
+            sections[current] = []
+            continue
+        if current is None:
+            continue
+        if re.match(r"\.endl\b", line):
+            current = None
+            continue
+        include = re.match(r'\.include\s+"?([^"\s]+)"?', line)
+        if include:
+            target = include.group(1)
+            if target == "continuous/models_fet.spice":
+                line = f".include {fet_path}"
+            elif any(part in target for part in FAST_SKIPPED):
+                continue
+            else:
+                line = f".include {base / target}"
+        sections[current].append(line)
+    missing = [name for name in FAST_SECTIONS if name not in sections]
+    if missing:
+        raise KitError(f"{library} has no section {', '.join(missing)}")
+    text = [f"* Sections {', '.join(FAST_SECTIONS)} of {library}, written by reigm"]
+    for name in FAST_SECTIONS:
+        text += [f".lib {name}"] + sections[name] + [f".endl {name}", ""]
+    for target, content in ((fet_path, "\n".join(kept) + "\n"), (path, "\n".join(text) + "\n")):
+        partial = target.with_suffix(f".{os.getpid()}.part")
+        partial.write_text(content)
+        partial.replace(target)
+    return path

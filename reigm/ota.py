@@ -70,14 +70,28 @@ class Section(dict):
         self.name = name
 
 
-def read_requirements(path):
+def read_choices(raw, defaults, path):
+    """The design choices of a requirement file's [choices] table over their defaults."""
+    choices = dict(defaults)
+    for key in raw.get("choices", {}):
+        if key not in defaults:
+            raise RequirementError(f"{path}: [choices] {key} is not a design choice")
+        choices[key] = number(Section("choices", raw["choices"]), key, path)
+    return choices
+
+
+def load_requirement_file(path):
     path = Path(path)
     if not path.is_file():
         raise RequirementError(f"requirement file {path} is missing")
     try:
-        raw = tomllib.loads(path.read_text())
+        return path, tomllib.loads(path.read_text())
     except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise RequirementError(f"{path} is garbled: {error}") from None
+
+
+def read_requirements(path):
+    path, raw = load_requirement_file(path)
 
     def section(name):
         if not isinstance(raw.get(name), dict):
@@ -139,12 +153,7 @@ def read_requirements(path):
     requirement["refresh_cap"] = number(cmfb, "refresh", path)
     requirement["ocm_sigma"] = number(cmfb, "ocm_sigma", path) if "ocm_sigma" in cmfb \
         else OCM_SIGMA
-    choices = dict(CHOICES)
-    for key in raw.get("choices", {}):
-        if key not in CHOICES:
-            raise RequirementError(f"{path}: [choices] {key} is not a design choice")
-        choices[key] = number(Section("choices", raw["choices"]), key, path)
-    requirement["choices"] = choices
+    requirement["choices"] = read_choices(raw, CHOICES, path)
     return requirement
 
 
@@ -733,18 +742,7 @@ def circuit(design):
     instances = []
 
     def mos(name, kind, drain, gate, source, body=None):
-        spec = devices[kind]
-        body = body or ("VSS" if spec["model"] == NFET else "VDD")
-        # The kit bins its models by the whole W of an instance, so each finger is
-        # its own instance of the 2 um device that the tables were swept at. The
-        # kit's m= would do for the currents, but its mismatch then draws one
-        # threshold for all fingers (the LVS netlist passes no mult), where the
-        # layout's fingers each get their own.
-        for finger in range(spec["nf"]):
-            label = f"X{name}_{finger + 1}" if spec["nf"] > 1 else f"X{name}"
-            instances.append(Instance(label, spec["model"],
-                                      {"D": drain, "G": gate, "S": source, "B": body},
-                                      {"W": spec["finger"], "L": spec["l"], "nf": 1, "mult": 1}))
+        instances.extend(finger_instances(name, devices[kind], drain, gate, source, body))
 
     # core: side A carries INP and drives OUTN, side B carries INN and drives OUTP
     for side, gate, output in (("A", "INP", "OUTN"), ("B", "INN", "OUTP")):
@@ -766,12 +764,7 @@ def circuit(design):
     mos("MP1", "MP1", "VCP", "IBIAS", "VSS")
     mos("MP2", "MP2", "VCP", "VCP", "NRP")
     for name, top, bottom in (("RT", "NRT", "VSS"), ("RN", "NRN", "VSS"), ("RP", "VDD", "NRP")):
-        resistor = design["resistors"][name]
-        nets = [top] + [f"{name}_{k}" for k in range(1, resistor["segments"])] + [bottom]
-        for k in range(resistor["segments"]):
-            instances.append(Instance(f"X{name}{k + 1}", "res_xhigh_po_0p69",
-                                      {"P": nets[k], "M": nets[k + 1], "B": "VSS"},
-                                      {"L": resistor["l"], "mult": 1}))
+        instances.extend(resistor_chain(f"X{name}", design["resistors"][name], top, bottom, name))
 
     # VBREF replica half circuit
     mos("M4R", "M4R", "RY", "VBP", "VDD")
@@ -800,9 +793,43 @@ def circuit(design):
     mos("I2N", "I2N", "P2B", "P2", "VSS")
     mos("I2P", "I2P", "P2B", "P2", "VDD")
 
-    # dummies, every terminal on the rail
+    return instances + dummy_instances(design)
+
+
+def finger_instances(name, spec, drain, gate, source, body=None):
+    """One kit instance per finger of a device."""
+    from .schematic import Instance
+
+    body = body or ("VSS" if spec["model"] == NFET else "VDD")
+    # The kit bins its models by the whole W of an instance, so each finger is
+    # its own instance of the 2 um device that the tables were swept at. The
+    # kit's m= would do for the currents, but its mismatch then draws one
+    # threshold for all fingers (the LVS netlist passes no mult), where the
+    # layout's fingers each get their own.
+    return [Instance(f"X{name}_{finger + 1}" if spec["nf"] > 1 else f"X{name}", spec["model"],
+                     {"D": drain, "G": gate, "S": source, "B": body},
+                     {"W": spec["finger"], "L": spec["l"], "nf": 1, "mult": 1})
+            for finger in range(spec["nf"])]
+
+
+def resistor_chain(label, resistor, top, bottom, inner):
+    """res_xhigh_po_0p69 segments in series from top to bottom, inner nodes INNER_k."""
+    from .schematic import Instance
+
+    nets = [top] + [f"{inner}_{k}" for k in range(1, resistor["segments"])] + [bottom]
+    return [Instance(f"{label}{k + 1}", "res_xhigh_po_0p69",
+                     {"P": nets[k], "M": nets[k + 1], "B": "VSS"},
+                     {"L": resistor["l"], "mult": 1})
+            for k in range(resistor["segments"])]
+
+
+def dummy_instances(design):
+    """Dummy fingers of the matched rows, every terminal on the rail."""
+    from .schematic import Instance
+
+    instances = []
     for group, count in design["dummies"].items():
-        spec = devices[group]
+        spec = design["devices"][group]
         rail = "VSS" if spec["model"] == NFET else "VDD"
         for k in range(count):
             instances.append(Instance(f"XD{group}_{k + 1}", spec["model"],
@@ -839,10 +866,14 @@ def parameters(design):
 
 def write(design, params_path, schematic_path):
     """Writes the parameter file, then the schematic and its symbol from it."""
+    return write_files(parameters(design), params_path, schematic_path, write_schematic)
+
+
+def write_files(record, params_path, schematic_path, schematic_writer):
     params_path, schematic_path = Path(params_path), Path(schematic_path)
     params_path.parent.mkdir(parents=True, exist_ok=True)
-    params_path.write_text(json.dumps(parameters(design), indent=1) + "\n")
-    write_schematic(params_path, schematic_path)
+    params_path.write_text(json.dumps(record, indent=1) + "\n")
+    schematic_writer(params_path, schematic_path)
     return params_path, schematic_path
 
 
@@ -850,16 +881,4 @@ def write_schematic(params_path, schematic_path):
     """The schematic and symbol of a parameter file, the one source of schematic and layout."""
     from . import schematic
 
-    params_path, schematic_path = Path(params_path), Path(schematic_path)
-    try:
-        design = json.loads(params_path.read_text())
-        for key in ("name", "generator", "devices", "resistors", "capacitors", "dummies"):
-            design[key]
-    except (OSError, json.JSONDecodeError, KeyError, TypeError) as error:
-        raise RequirementError(f"parameter file {params_path} cannot be read: {error}") from None
-    schematic_path.parent.mkdir(parents=True, exist_ok=True)
-    notes = [f"Written by reigm schematic from {params_path.name}, which {design['generator']} "
-             f"wrote; do not edit."]
-    schematic.write_schematic(schematic_path, design["name"], PORTS, circuit(design), notes)
-    schematic.write_symbol(schematic_path.with_suffix(".sym"), design["name"], PORTS)
-    return schematic_path
+    return schematic.write_cell(params_path, schematic_path, PORTS, circuit, RequirementError)

@@ -232,3 +232,23 @@ def spice_netlist(cell, ports, instances):
     lines += [device_line(instance) for instance in instances]
     lines.append(".ends")
     return "\n".join(lines) + "\n"
+
+
+def write_cell(params_path, schematic_path, ports, circuit, error):
+    """The schematic and symbol of a parameter file, the one source of schematic and
+    layout; error is the exception a parameter file that cannot be read raises."""
+    import json
+
+    params_path, schematic_path = Path(params_path), Path(schematic_path)
+    try:
+        design = json.loads(params_path.read_text())
+        for key in ("name", "generator", "devices", "resistors", "capacitors", "dummies"):
+            design[key]
+    except (OSError, json.JSONDecodeError, KeyError, TypeError) as problem:
+        raise error(f"parameter file {params_path} cannot be read: {problem}") from None
+    schematic_path.parent.mkdir(parents=True, exist_ok=True)
+    notes = [f"Written by reigm schematic from {params_path.name}, which {design['generator']} "
+             f"wrote; do not edit."]
+    write_schematic(schematic_path, design["name"], ports, circuit(design), notes)
+    write_symbol(schematic_path.with_suffix(".sym"), design["name"], ports)
+    return schematic_path

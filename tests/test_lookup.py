@@ -132,7 +132,7 @@ def test_cascode_resistance_needs_gmb(table, tmp_path):
 # grid edges
 EDGES = [
     ("l", 0.5, -1), ("l", 4.0, 1), ("vds", 0.05, -1), ("vds", 3.3, 1),
-    ("vsb", 0.0, -1), ("vsb", 1.5, 1),
+    ("vsb", 0.0, -1), ("vsb", 2.5, 1),
 ]
 LABELS = {"l": "L", "vds": "VDS", "vsb": "VSB"}
 

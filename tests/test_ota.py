@@ -1,7 +1,6 @@
 """OTA sizing: predictions against ngspice over the case set, infeasible requests, bad files."""
 import json
 import math
-import re
 import subprocess
 import sys
 from concurrent.futures import ProcessPoolExecutor
@@ -9,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import ROOT, TABLES
+from conftest import ROOT, TABLES, agreement_problems, listed_misses
 from reigm import lookup, netlist, ota, schematic, verify
 
 CASES = sorted((ROOT / "tests" / "cases" / "ota").glob("*.toml")) + [ROOT / "sizing" / "ota.toml"]
@@ -20,7 +19,6 @@ INFEASIBLE = {
     "gain_out_of_reach": "DC gain",
     "swing_too_wide": "output swing",
 }
-PENDING = ROOT / "signoff" / "pending"
 JOBS = 2
 
 
@@ -62,16 +60,6 @@ def agreement(tmp_path_factory, table):
         [row for row in rows if "refused" in row]
 
 
-def listed_misses():
-    """miss:ota-agreement:CASE:CORNER:FIGURE rows of signoff/pending."""
-    keys = set()
-    for line in PENDING.read_text().splitlines():
-        match = re.match(r"miss:ota-agreement:(\w+):(\w+):(\w+)\s", line + " ")
-        if match:
-            keys.add(match.groups())
-    return keys
-
-
 def tolerance_report(rows, listed):
     lines = [f"{'case':<26}{'corner':<7}{'figure':<18}{'predicted':>12}{'simulated':>12}{'error':>8}"]
     for row in rows:
@@ -85,16 +73,10 @@ def tolerance_report(rows, listed):
 
 def test_agreement_within_tolerance(agreement):
     rows, refused = agreement
-    listed = listed_misses()
+    listed = listed_misses("ota")
     print(tolerance_report(rows, listed))
-    unlisted = [row for row in rows if not row["within"] and
-                (row["case"], row["corner"], row["figure"]) not in listed]
-    problems = []
-    if unlisted:
-        problems.append(f"{len(unlisted)} predictions outside the 15% agreement tolerance:\n"
-                        + tolerance_report(unlisted, listed))
-    for row in refused:
-        problems.append(f"{row['case']} was not sized: {row['refused']}")
+    problems = agreement_problems(rows, refused, listed, tolerance_report,
+                                  "predictions outside the 15% agreement tolerance")
     assert not problems, "\n".join(problems)
 
 
@@ -112,7 +94,7 @@ def test_every_case_and_figure_was_compared(agreement):
 def test_listed_misses_still_miss(agreement):
     rows, _ = agreement
     missed = {(row["case"], row["corner"], row["figure"]) for row in rows if not row["within"]}
-    assert listed_misses() <= missed, "a listed miss now agrees; drop its row from signoff/pending"
+    assert listed_misses("ota") <= missed, "a listed miss now agrees; drop its row from signoff/pending"
 
 
 # infeasible requests

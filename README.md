@@ -21,7 +21,7 @@ CI runs `.ci/run`, which installs what is missing and then calls `make test`.
 |---|---|
 | SKY130 PDK (`PDK_ROOT`, sky130A) | models, xschem symbols, Magic technology and device generators |
 | xschem 3.4 | schematics and symbols, netlisted with the kit's xschemrc |
-| ngspice 45 | simulation with libs.tech/combined/sky130.lib.spice |
+| ngspice 45 | simulation with libs.tech/combined/sky130.lib.spice; reigm's comparator runs use a cut of it written at run time (doc/reigm.md) |
 | Magic 8.3 and Netgen | layout generators, extraction and LVS (inside `signoff`) |
 | `signoff` | the sign-off command of this machine |
 | Python 3.11 with numpy, scipy, pandas, matplotlib, pytest, jinja2 and spicelib | reigm and the tests, from PyPI |
@@ -55,7 +55,7 @@ The specification (signoff/stage.limits.toml) is a locked copy, and signoff comp
 | ref_ladder | res_xhigh_po ladder, eight segments between REFP and REFN with taps T1 to T7 | doc/ref_ladder.md |
 | ota | telescopic cascode OTA with split tail, replica bias and SC CMFB, sized by reigm from sizing/ota.toml | doc/ota.md |
 
-The comparator and the stage are not built yet. signoff/pending lists them and whatever of the OTA is still open.
+reigm sizes the comparator (sizing/comparator.toml, schematic xschem/comparator.sch), but its layout and the stage are not built yet. signoff/pending lists them and whatever of the OTA is still open.
 
 ## reigm
 
@@ -64,7 +64,8 @@ The comparator and the stage are not built yet. signoff/pending lists them and w
 | `reigm sweep` | device tables of nfet_g5v0d10v5 and pfet_g5v0d10v5 at tt, ss and ff, and their Pelgrom coefficients, into build/tables (`make tables`) |
 | `reigm lookup DEVICE CORNER --l L --vds V --vsb V --gm-id X` | one operating point by gm/ID, or by current density with `--id-w` |
 | `reigm plot` | PNG charts of the tables (`make plots` writes those of doc/reigm.md) |
-| `reigm size REQUIREMENT.toml` | sizes an OTA and writes its parameter file, xschem schematic and symbol (`make sizing` does the stage's OTA) |
-| `reigm verify PARAMS.json SCHEMATIC.sch --corner tt ss ff` | ngspice .op and .ac of the schematic against the predictions |
+| `reigm size REQUIREMENT.toml` | sizes an OTA or a comparator (a file with `block = "comparator"`) and writes its parameter file, xschem schematic and symbol (`make sizing` does the stage's OTA and comparator) |
+| `reigm schematic PARAMS.json SCHEMATIC.sch` | the schematic and symbol of a parameter file |
+| `reigm verify PARAMS.json SCHEMATIC.sch --corner tt ss ff` | ngspice runs of the schematic against the predictions: .op and .ac of an OTA; of a comparator also the decision time and a 30-sample offset Monte Carlo (`--samples`, `--jobs`) |
 
-doc/reigm.md describes the tables, the lookups and the OTA sizing, with the stage's OTA as a worked example.
+doc/reigm.md describes the tables, the lookups and the OTA and comparator sizing, with the stage's OTA and comparator as worked examples.

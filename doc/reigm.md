@@ -1,6 +1,6 @@
 # reigm
 
-reigm sizes the stage's analog blocks from device tables, in the gm/ID style of Jespers and Murmann. We sweep each thick-oxide device once per process corner, store its small-signal behaviour per um of width, and size a block by picking gm/ID and length for each device and reading the widths off the current density. The tables and lookups come first on this page, then the OTA that reigm sizes from them.
+reigm sizes the stage's analog blocks from device tables, in the gm/ID style of Jespers and Murmann. We sweep each thick-oxide device once per process corner, store its small-signal behaviour per um of width, and size a block by picking gm/ID and length for each device and reading the widths off the current density. The tables and lookups come first on this page, then the OTA and the comparator that reigm sizes from them.
 
 ## Tables
 
@@ -231,3 +231,138 @@ The planted fault tests/faults/lut_wrong_axis.patch makes the lookup read its ou
 | test_xschem_netlist_matches_own_netlist | xschem's netlist of the written schematic against reigm's own, device by device |
 | test_committed_stage_outputs_are_current | sizing/ota.json and xschem/ota.sch against a fresh `reigm size` |
 | test_figures_of_a_one_pole_response | the DC gain, GBW and phase margin measurement on a two-pole response worked out by hand |
+
+
+## The comparator
+
+All four comparators of the stage are one cell: a switched-capacitor input, a resistively loaded preamplifier with input offset storage, a StrongARM latch and an SR latch that holds the decision.
+
+| port | direction | function |
+|---|---|---|
+| VDD, VSS | supply | 3.0 to 3.6 V, 0 V |
+| VBN | in | gate of the stage's IBIAS diode (two fingers of L = 4 um at 1 uA); the preamplifier tail mirrors it |
+| INP, INN | in | signal input, sampled in P1 |
+| TH, TL | in | the two taps; A's cell ties both to T4 |
+| SEL | in | tap select (comparator A's output): high puts the P plate on TH and the N plate on TL, low the other way |
+| P1 | in | sample: the bottom plates follow INP and INN |
+| P1E | in | offset storage: each top plate is tied to its own side's preamplifier output; falls before P1 |
+| SW | in | plates to the taps selected by SEL |
+| STROBE | in | latch strobe (LA or LBCD); low resets the latch |
+| OUT, OUTB | out | decision, high when INP - INN is above TH - TL, held until the next strobe |
+
+Each side has one cap_mim_m3_1 input capacitor (CIN). Its bottom plate follows its input through a transmission gate in P1 and then goes to a tap through one of two transmission gates, which a pair of NAND gates opens from SW and SEL. Its top plate drives one gate of the NMOS input pair M1A and M1B, whose loads are res_xhigh_po_0p69 segments and whose tail M5 mirrors VBN. In P1E a PMOS switch (SR) ties each top plate to the drain of its own input device, so both devices run diode connected and the capacitors store the pair's offset and the load mismatch. When P1E opens, only 1/(1 + A) of that offset remains. The plates then move by the tap minus the input, so the gates carry (TH - TL) - (INP - INN) times the divider CIN / (CIN + Cgate) around the stored level, and one pair works near its balance point at every threshold.
+
+The StrongARM latch (ML1 input pair on the preamplifier outputs, ML2 and ML3 cross-coupled, ML5 tail on STROBE) is reset by four PMOS precharge devices and the reset switch MEQ across its two sides while STROBE is low. It draws no static current. Each latch output drives one inverter, so both sides see the same load, and the inverters set or reset a NOR latch (OUT, OUTB). The cell makes P1B, P1EB and SELB with inverters of its own.
+
+We first reset the top plates to a fixed level, as the plan had it. With that input network the preamplifier's own offset reaches the input undivided, and reigm's best design within 1.93 uA per comparator came to 8.6 mV at ss even with 80 fF input capacitors, with the latch model of that run, which counted each latch pair one to one. A 40 fF version simulated at 10.7 mV over 30 samples (design study runs, not kept as tests). Offset storage divides the pair's share by 1 + A, and the stage's comparator needs only 4 um2 per input device.
+
+## Comparator sizing
+
+The requirement file gives the offset budget (random sigma and systematic offset), the plate-to-strobe delay, the decision time allowed from strobe to OUT with a given input, the conversion rate, the smallest and largest input capacitor, the input common mode, the supply range, the current budget with the number of comparators that share it, and the IBIAS diode that VBN comes from. reigm then works in this order.
+
+1. The smallest input capacitor must keep sqrt(2 kT/C) at 85 C within a tenth of the offset budget.
+2. For each input capacitor from the smallest up (10 fF steps), each tail of whole mirror units (0.5 uA), each input-pair length and even finger count (one ABBA row) and each load length, reigm predicts the offset sigma at every corner. A candidate must meet 0.85 of the budget at the worst corner and keep a preamplifier gain of 3 or more. The latch is fixed at two fingers of L = 0.5 um for its pairs and two of L = 2 um for its tail, the one latch whose offset weights we have probed (below).
+3. The candidates with the least input capacitor and then the least tail current are tried in the order of their area (gate area of the matched pairs and the load resistors). The first whose decision time and current (tail plus latch and logic charge at the conversion rate) fit at every corner is taken.
+
+At each corner the prediction follows the tail mirror from the IBIAS diode and solves the pair's operating point with each gate on its own output, out = VDD - R I/2, as the offset storage leaves it. Then
+
+    A = gm1 (R || ro1)
+    tau = (R || ro1) Cout,  Cout = Cdd1 + Cload + Cgg,ML1(off) + Cdd,SR(off)
+    k = CIN / (CIN + Cgate),  Cgate = Cgg1 + A Cgd1 + Cdd,SR(off)
+    g = settled fraction at the plate-to-strobe delay (tau behind the tap switch's time constant)
+    sigma = sqrt( (sigma_pair^2 + sigma_load^2) / (1 + A)^2 + sigma_inj^2 + sigma_latch^2 / A^2 ) / (g k)
+
+Cload is each resistor node's parasitic weighted by the square of its fraction of the resistance from VDD, about a third of the total as for a distributed line. The latch input is off in reset, because its source floats up, so its gate capacitance is read at VGS = 0. sigma_pair is the Pelgrom coefficient of the tables over sqrt(W L), and sigma_load the resistors' mismatch (4.64% um in the kit) over the pair's gm/ID. sigma_inj is half the storage switch's channel capacitance times its threshold sigma, over the top-plate capacitance. The capacitor mismatch of the kit (0.47% um) moves the trip point only with the difference between the input's and the taps' common mode, which is zero in the stage, so it does not enter.
+
+The latch offset is the input pair's threshold difference plus 0.04 times the cross-coupled NMOS pair's and 0.73 times the PMOS pair's. These weights are not from the tables. We probed an earlier sizing of the stage's comparator with the same latch (M1 of two fingers, 40 fF) at tt, moving delvto of both fingers of one device by plus and minus 5 mV and bisecting the trip point in 14 steps. The trip point moved by 0.320, 0.013 and 0.234 mV per mV for ML1A, ML2A and ML3A. The same probe of the present sizing gave 0.571, 0.191 and -0.133, with plus and minus steps far from equal (ML2A moved by +1.88 and -0.03 mV), and a probe of a latch with four fingers gave 0.541, 0.171 and 0.011. So the weights are a rough model of a regeneration that depends on the whole latch, and the 30-sample Monte Carlo is what we hold the offset prediction to. The latch term is the largest one in every case, so a latch sized by the regeneration time constant, as the plan has it, waits for a latch offset model that holds across sizes.
+
+The decision time is the integration of the latch (the tail node falls from where the reset left it, then the input pair's drains drop by one NMOS threshold and the outputs by one PMOS threshold, with the tail current at half its final value on average), then the regeneration, tau_reg ln(VDD / 2 / dV0) with tau_reg = Cx / (gm,ML2 + gm,ML3) and dV0 the imbalance that the input leaves, then one inverter and the NOR. The latch charge per decision counts the latch nodes, the tail node and the preamplifier outputs' recovery from the latch's kick. The phase logic adds four gate loads a conversion.
+
+A request that no comparator meets stops with an error that names the requirement (input capacitor, offset sigma, decision time, current budget), and nothing is written. The cases in tests/cases/comparator/infeasible each expect one of these errors.
+
+`reigm verify PARAMS SCHEMATIC --corner tt ss ff --samples 30` netlists the written schematic with xschem and runs three kinds of ngspice decks on the kit's models. The bench feeds VBN from a two-finger IBIAS diode and puts both taps on the input common mode, as for comparator A.
+
+| figure | run | how it is read |
+|---|---|---|
+| preamplifier gain, time constant, divider | .op and .ac with P1 high and P1E low, each top plate held at its own output by 10 GOhm | gain and divider at 1 MHz, time constant from the -3 dB point of the gain |
+| tail current | same .op | drain current of M5 |
+| decision time, charge | transient of two conversions of 40 ns, -1 mV then +1 mV | strobe to OUT at VDD/2 in the second, and the supply charge of the second less the tail current |
+| offset sigma, mean | 30 runs at tt_mm, seeds 1 to 30, one ngspice process each | trip point by 10 bisection steps from plus and minus 60 mV, one conversion a step |
+| systematic offset | one run at tt | the same bisection without mismatch |
+
+The linear figures must agree within 15%. The decision time and charge come from a large-signal model and the offset sigma from 30 samples (whose sigma scatters by about 13%), so they are held to 30%. The trip point without mismatch must lie within the systematic budget. A bisection that ends at the edge of its range fails. The verify decks use a library of the kit's sections written at run time outside the repository, which includes the kit's files by path but cuts models_fet.spice to the two g5v0d10v5 devices. It loads in 0.06 s instead of 6 s, and a test checks it against the combined library (currents, resistor, capacitor and a tt_mm draw).
+
+## Worked example: the stage's comparator
+
+sizing/comparator.toml asks for 7 mV of random sigma and 5 mV of systematic offset, a plate-to-strobe delay of 6.7 ns (A's delay at the fast corner), 5 ns from strobe to OUT with 1 mV, input capacitors of 40 to 80 fF, and four comparators in 7.7 uA, with VBN from the two-finger IBIAS diode at 1 uA. `make sizing` writes sizing/comparator.json and xschem/comparator.sch, which are committed.
+
+No design with 40 fF meets 0.85 of the budget with a gain of 3, so the search stops at 50 fF and the first tail, two mirror units (1.01 uA).
+
+| device | fingers of 2 um | L (um) | role |
+|---|---|---|---|
+| M1A, M1B | 2 | 1.0 | preamplifier input pair |
+| M5 | 2 | 4 | preamplifier tail |
+| RLA, RLB | 4 segments of 40 um | | loads, 505 kOhm |
+| ML1A, ML1B | 2 | 0.5 | latch input pair |
+| ML2A, ML2B | 2 | 0.5 | latch cross-coupled NMOS |
+| ML3A, ML3B | 2 | 0.5 | latch cross-coupled PMOS |
+| ML5 | 2 | 2 | latch tail |
+| CINP, CINN | 4.85 um square | | 50 fF |
+| switches, precharge, logic | 1 | 0.5 | |
+
+At tt the preamplifier outputs and gates sit at 3.04 V and the tail node at 1.76 V. The gain is 5.19, the time constant 5.42 ns and the divider 0.739, so 70.8% of the step has settled at the strobe. The predicted offset sigma at tt is 4.95 mV: 4.57 mV from the latch, 1.72 mV from the pair, 0.81 mV from the storage switch's charge and 0.09 mV from the loads. At ss it is 5.84 mV and at ff 3.99 mV. The current is 1.46 uA per comparator (1.01 uA of tail, 0.45 uA of latch and logic charge), 5.8 uA for four.
+
+By hand, with the kit's own mismatch parameters (sw_mm_vth0 of 8.2 mV um for each nfet_g5v0d10v5 and 12 mV um for each pfet_g5v0d10v5, so 11.6 and 17.0 mV um for a pair) and reigm's gain, settled fraction and divider at tt:
+
+| term | by hand | reigm |
+|---|---|---|
+| pair, 11.6 / sqrt(4) / (1 + 5.19) / 0.708 / 0.739 | 1.79 mV | 1.72 mV (table coefficient 11.15 mV um at L = 1 um) |
+| latch, sqrt(8.2^2 + (0.04 x 8.2)^2 + (0.73 x 12.0)^2) / 5.19 / 0.708 / 0.739 | 4.43 mV | 4.57 mV (table coefficients 11.68 and 17.9 mV um at L = 0.5 um) |
+| loads, 1.414 x 4.64% / sqrt(0.69 x 160) / 20.7 / 6.19 / 0.708 / 0.739 | 0.09 mV | 0.09 mV |
+| total, with reigm's 0.81 mV of charge injection | 4.84 mV | 4.95 mV |
+
+The 30-sample Monte Carlo of the same design (`reigm verify sizing/comparator.json xschem/comparator.sch --corner tt ss ff --samples 30`) gave a sigma of 4.60 mV, a mean of 0.88 mV and a worst sample of 11.8 mV. Without mismatch the trip point is -0.88 mV. The 30 samples and the run without mismatch took 46 s on two workers, about 2.9 s of one core a run.
+
+## Comparator agreement
+
+test_agreement_within_tolerance of tests/test_comparator.py sizes every case of tests/cases/comparator and the stage's comparator, writes each, runs the linear and transient figures at tt (the stage's comparator also at ss and ff) and the 30-sample Monte Carlo at tt, and compares them as above. A figure that misses would stay in and be listed as a miss:comparator-agreement:CASE:CORNER:FIGURE row of signoff/pending.
+
+| case | offset sigma (mV) | plate to strobe (ns) | decision (ns) | comparators in 7.7 uA | other |
+|---|---|---|---|---|---|
+| comparator (the stage) | 7 | 6.7 | 5 | 4 | |
+| relaxed_offset | 10 | 16.7 | 5 | 4 | |
+| tight_offset | 5 | 16.7 | 5 | 4 | |
+| short_delay | 7 | 5 | 5 | 3 | |
+| two_comparators | 5 | 4 | 5 | 2 | |
+| low_supply_fast_decision | 7 | 6.7 | 2 | 4 | supply 2.8 to 3.3 V |
+
+Over the 8 comparisons of the linear and transient figures (six cases at tt, the stage's comparator also at ss and ff) and the 6 Monte Carlo runs, the errors were as follows, from the run of tests/test_comparator.py on the tables of `make tables`.
+
+| figure | allowed | comparisons | median error | worst error |
+|---|---|---|---|---|
+| preamplifier gain | 15% | 8 | +0.1% | +0.2% (low_supply_fast_decision) |
+| preamplifier time constant | 15% | 8 | -2.0% | -4.5% (comparator at ff) |
+| input divider | 15% | 8 | 0.0% | -0.1% (comparator at ss) |
+| tail current | 15% | 8 | 0.0% | under 0.1% |
+| decision time | 30% | 8 | -17.3% | -19.9% (comparator at ss) |
+| charge per conversion | 30% | 8 | -7.6% | -9.0% (comparator at tt) |
+| offset sigma | 30% | 6 | +11.7% | +44.3% (two_comparators) |
+
+| case | preamplifier gain at tt | offset sigma predicted (mV) | 30 samples (mV) | error |
+|---|---|---|---|---|
+| comparator (the stage) | 5.19 | 4.95 | 4.60 | +7.6% |
+| relaxed_offset | 4.16 | 5.88 | 5.33 | +10.3% |
+| short_delay | 4.74 | 4.99 | 4.51 | +10.7% |
+| low_supply_fast_decision | 5.13 | 5.03 | 4.46 | +12.7% |
+| tight_offset | 6.43 | 3.50 | 2.74 | +27.8% |
+| two_comparators | 8.38 | 3.45 | 2.39 | +44.3% |
+
+two_comparators misses the 30% and is listed as miss:comparator-agreement:two_comparators:tt:offset_sigma. Every offset prediction is high, and the error grows with the preamplifier gain. The latch term is the largest in each of them, and its weights come from the probe described above, so we read this as the latch offset depending on the preamplifier's output level (two_comparators runs a 3 uA tail, so its outputs sit lowest and its latch inputs in the weakest inversion). The prediction errs on the safe side for sizing. Every trip point without mismatch lay within 1.0 mV of zero. The decision time always comes out short, by 17 to 20%.
+
+## Comparator tests
+
+| test | what it checks |
+|---|---|
+| test_agreement_within_tolerance, test_every_case_and_figure_was_compared, test_listed_misses_still_miss | the agreement above |
+| test_committed_stage_outputs_are_current | sizing/comparator.json and xschem/comparator.sch against a fresh `reigm size` |
+| tests/test_comparator_units.py | broken and missing requirement files, the infeasible cases (each names its requirement and writes nothing), the kT/C, decision-time and current limits just past their edges, worst-corner and tolerance picks in both orders, hand calculations of the capacitor, pair offset term, preamplifier gain and load resistor, the fast library against the combined one, the bisection's edge and missing result, and one instance per finger |
