@@ -9,7 +9,7 @@ XSCHEM = xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set lvs_netlist 1'
 JOBS ?= 2
 REIGM = $(PYTHON) -m reigm
 
-CELLS = mdac_caps ref_ladder ota
+CELLS = mdac_caps ref_ladder ota comparator
 NETLISTS = $(CELLS:%=build/netlist/%.spice)
 LAYOUTS = $(CELLS:%=build/gds/%.gds)
 EXTRACTED = $(CELLS:%=build/extracted/%.spice)
@@ -66,6 +66,8 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc | setup
 layouts: $(LAYOUTS)
 
 build/gds/ota.gds: sizing/ota.json
+
+build/gds/comparator.gds: sizing/comparator.json
 
 build/gds/%.gds: layout/%.tcl layout/common.tcl
 	mkdir -p build/gds build/layout

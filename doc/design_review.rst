@@ -14,10 +14,10 @@ So far we have built the reigm device tables, lookups, OTA sizing and
 comparator sizing (doc/reigm.md), the MDAC capacitor array (cell mdac_caps,
 with the bench mdac_gain, which checks the flip-around gain of each side with
 an ideal amplifier on the extracted array, 8 within 0.5% at every corner),
-the reference ladder (cell ref_ladder, with the bench ladder_taps) and the OTA
-(cell ota, doc/ota.md). The comparator's layout and benches, the stage and the
-stage benches do not exist yet, so most rows below name a test that is not
-built yet.
+the reference ladder (cell ref_ladder, with the bench ladder_taps), the OTA
+(cell ota, doc/ota.md) and the comparator (cell comparator, with the bench
+cmp_offset, doc/comparator.md). The stage and the stage benches do not exist
+yet, so most rows below name a test that is not built yet.
 
 Findings
 --------
@@ -41,8 +41,8 @@ Findings
        together with the MDAC, then moves its plates to the taps that A
        selects. One pair then works around zero at every threshold, and all
        four comparators are the same cell.
-     - cmp_offset at references 0 and 0.75 V, stage_ramp transitions,
-       stage_residue codes; not built yet
+     - cmp_offset at references 0 and 0.75 V (built); stage_ramp
+       transitions and stage_residue codes, not built yet
    * - R2
      - At 0.375 uA per input device gm is 7.1 uS, a preamplifier gain of 3.2
        into 450 kOhm instead of 5 to 10. With 30 samples and a true sigma of
@@ -51,7 +51,7 @@ Findings
      - Budget of 7 mV random sigma and 5 mV systematic offset. The
        preamplifier has a gain of 6 or more and a time constant of 7 ns or
        less at about 1.8 uA each. The current budget was redone (34.7 uA).
-     - cmp_offset rows, not built yet. reigm's comparator sizing checks
+     - cmp_offset rows on the extracted comparator. reigm's comparator sizing checks
        its offset prediction against a 30-sample Monte Carlo of the
        schematic. The comparator now stores the preamplifier's offset on its
        input capacitors, so the pair counts divided by 1 + A and a gain of 3
@@ -215,9 +215,9 @@ built yet, so the fix column gives the rule that the part will follow.
      - blocks the cmp_offset rows
      - The shortest plate-to-LA delay is set from the settling of the
        preamplifier at the fast corner.
-     - cmp_offset with the stage's shortest extracted delay at each corner,
-       separately for A and for B, C and D; not built yet; listed in
-       signoff/pending
+     - cmp_offset with the planned delays scaled to two thirds (6.7 ns for
+       A, 16.7 ns for B, C and D) at every corner; the stage's own extracted
+       delays wait for the clock generator, not built yet
    * - S5
      - Settling is checked on one conversion, which can be the easier of two
        residue steps. When Cf flips it brings its sampled input to the

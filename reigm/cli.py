@@ -107,6 +107,16 @@ def run_verify(arguments):
         rows = checker.compare(design, simulated, corner)
         print(checker.report(design["name"], corner, rows))
         misses += sum(not row["within"] for row in rows)
+    if is_comparator and arguments.extracted:
+        for corner in arguments.corner:
+            trip, decision = comparator_verify.decision_time(
+                design, Path(arguments.extracted).resolve(), corner,
+                Path(arguments.runs) / f"{design['name']}_extracted_{corner}")
+            rows = comparator_verify.compare(design, {"decision_time": decision}, corner)
+            print(comparator_verify.report(design["name"], f"{corner}, {arguments.extracted}",
+                                           rows))
+            print(f"  trip point without mismatch {trip * 1e3:.2f} mV")
+            misses += sum(not row["within"] for row in rows)
     if is_comparator and arguments.samples:
         start = time.monotonic()
         monte = comparator_verify.monte_carlo(design, schematic,
@@ -179,6 +189,8 @@ def parser():
     verify_command.add_argument("--samples", type=int, default=comparator_verify.SAMPLES,
                                 help="Monte Carlo samples of a comparator's offset, 0 for none")
     verify_command.add_argument("--jobs", type=int, default=1)
+    verify_command.add_argument("--extracted", help="a comparator's extracted netlist, whose "
+                                "trip point and decision time are also run")
     verify_command.set_defaults(run=run_verify)
     return top
 

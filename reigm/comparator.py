@@ -46,6 +46,8 @@ CHOICES = {
     "noise_share": 0.1,         # kT/C noise sigma over the random offset budget
     "offset_margin": 0.85,      # sizing aims at this fraction of the offset budget
     "min_gain": 3.0,            # preamplifier gain at every corner, so the latch counts little
+    "output_wiring": 0.0,       # F of layout wiring on each preamplifier output
+    "gate_wiring": 0.0,         # F of layout wiring on each preamplifier gate
 }
 VDD_OF_CORNER = {"tt": "typical", "ss": "low", "ff": "high"}
 
@@ -433,11 +435,13 @@ def predict(design, corner, open_table, offset_only=False):
                       round(out - 1.0, 2))
     channel, switch_off = storage_switch(folder, corner, l("SR"), vdd, round(out, 2))
     c_out = (w("M1") * pair["cdd_w"] + resistor["output_capacitance"] +
-             w("ML1") * reset_input["cgg_w"] + w("SR") * switch_off)
+             w("ML1") * reset_input["cgg_w"] + w("SR") * switch_off +
+             requirement["choices"]["output_wiring"])
     tau = rout * c_out
 
     # input divider: the pair's gate with the Miller part of Cgd, and the storage switch
-    c_gate = w("M1") * (pair["cgg_w"] + pair["cgd_w"] * gain) + w("SR") * switch_off
+    c_gate = (w("M1") * (pair["cgg_w"] + pair["cgd_w"] * gain) + w("SR") * switch_off +
+              requirement["choices"]["gate_wiring"])
     divider = cin / (cin + c_gate)
     series = cin * c_gate / (cin + c_gate)
     tau_switch = switch_resistance(folder, corner, l("ST"), vdd, requirement["vcm"]) * series

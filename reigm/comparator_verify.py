@@ -27,9 +27,14 @@ PERIOD = 40        # ns, one conversion of the bench
 P1E_FALLS = 8      # ns
 P1_FALLS = 10      # ns
 PLATES_MOVE = 11   # ns
+DECISION_LEAD = 160  # ns
 
 
-def deck(design, netlist, corner, mode, section=None, seed=None):
+def deck(design, netlist, corner, mode, section=None, seed=None, extracted=False, center=0.0):
+    # The decision run holds the offset storage 160 ns longer in each conversion,
+    # because the first decision kicks the preamplifier outputs and an 8 ns P1E
+    # leaves part of that kick, a millivolt or more, on the second.
+    lead = DECISION_LEAD if mode == "decision" else 0
     requirement = design["requirement"]
     prediction = design["predictions"][corner]
     delay = requirement["plate_to_strobe"] * 1e9
@@ -40,10 +45,11 @@ def deck(design, netlist, corner, mode, section=None, seed=None):
         bias_fingers=requirement["ibias_fingers"], bias_length=design["devices"]["M5"]["l"],
         finger=design["devices"]["M5"]["finger"], nmos=kit.model_name(comparator.NFET),
         tail_fingers=design["devices"]["M5"]["nf"],
-        tail="xm5_1" if design["devices"]["M5"]["nf"] > 1 else "xm5",
+        tail=None if extracted else ("xm5_1" if design["devices"]["M5"]["nf"] > 1 else "xm5"),
         library=kit.fast_library(), netlist=netlist, input=requirement["input"],
-        period=PERIOD, p1e=P1E_FALLS, p1=P1_FALLS, sw=PLATES_MOVE,
-        strobe=round(PLATES_MOVE + delay, 3), delay=round(delay, 3), span=SPAN, steps=STEPS)
+        period=PERIOD + lead, p1e=P1E_FALLS + lead, p1=P1_FALLS + lead, sw=PLATES_MOVE + lead,
+        strobe=round(PLATES_MOVE + lead + delay, 3), delay=round(delay, 3), span=SPAN, steps=STEPS,
+        center=center)
 
 
 def netlist_of(schematic, folder, root="."):
@@ -57,9 +63,21 @@ def simulate(design, schematic, corner, folder, root="."):
     log = spice.run(deck(design, netlist, corner, "ac"), folder / "ac")
     values = printed(log, ["tail", "preamp_out", "tail_current", "preamp_gain", "divider_gain",
                            "preamp_tau"])
-    log = spice.run(deck(design, netlist, corner, "decision"), folder / "decision")
+    center = trip_point(design, netlist, corner, folder / "trip", corner)
+    log = spice.run(deck(design, netlist, corner, "decision", center=center),
+                    folder / "decision")
     values.update(printed(log, ["decision_time", "conversion_charge"]))
     return values
+
+
+def decision_time(design, netlist, corner, folder):
+    """Trip point and decision time of an extracted netlist, whose devices are
+    renumbered, so the charge (which reads the tail device) is left out."""
+    folder = Path(folder)
+    center = trip_point(design, netlist, corner, folder / "trip", corner)
+    log = spice.run(deck(design, netlist, corner, "decision", extracted=True, center=center),
+                    folder / "decision")
+    return center, printed(log, ["decision_time"])["decision_time"]
 
 
 def trip_point(design, netlist, corner, folder, section, seed=None):

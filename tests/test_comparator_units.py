@@ -365,6 +365,27 @@ def test_trip_point_without_a_result_fails(monkeypatch, design, tmp_path):
         comparator_verify.trip_point(design, tmp_path / "netlist.spice", "tt", tmp_path, "tt")
 
 
+def test_extracted_decision_runs_about_the_trip_point(monkeypatch, design, tmp_path):
+    decks = []
+
+    def run(deck_text, folder, deck="deck.sp", expect=()):
+        decks.append(deck_text)
+        return "offset_mv = -3.5\nspan_mv = 60\n" if len(decks) == 1 else "decision_time = 1.2e-09\n"
+    monkeypatch.setattr(spice, "run", run)
+    trip, decision = comparator_verify.decision_time(design, tmp_path / "x.spice", "tt", tmp_path)
+    assert trip == pytest.approx(-3.5e-3) and decision == pytest.approx(1.2e-9)
+    # 1 mV below the trip point, then 1 mV above it, and no read of a renumbered device
+    assert "pwl(0 -0.0045 " in decks[1] and " -0.0025)" in decks[1]
+    assert "@m.xdut" not in decks[1]
+
+
+def test_extracted_decision_without_a_result_fails(monkeypatch, design, tmp_path):
+    logs = iter(["offset_mv = 0.5\nspan_mv = 60\n", "out_edge = 1e-9\n"])
+    monkeypatch.setattr(spice, "run", lambda *arguments, **keywords: next(logs))
+    with pytest.raises(spice.SimulationError, match="decision_time"):
+        comparator_verify.decision_time(design, tmp_path / "x.spice", "tt", tmp_path)
+
+
 # schematic
 def fingers_of(instances, name):
     return [instance for instance in instances if re.fullmatch(rf"X{name}(_\d+)?", instance.name)]
@@ -417,3 +438,17 @@ def test_refused_case_raises_in_process(table, name):
     requirement = comparator.read_requirements(REFUSED / f"{name}.toml")
     with pytest.raises(ota.InfeasibleError, match=f"^{INFEASIBLE[name]}"):
         comparator.size(requirement, TABLES)
+
+
+def test_wiring_loads_the_preamplifier(design):
+    wired = copy.deepcopy(design)
+    wired["requirement"]["choices"].update(output_wiring=10e-15, gate_wiring=5e-15)
+    tables_of = ota.Tables(TABLES)
+    plain_point = comparator.predict(design, "tt", tables_of)
+    loaded = comparator.predict(wired, "tt", tables_of)
+    rout = plain_point["preamp_tau"] / plain_point["output_capacitance"]
+    assert loaded["preamp_tau"] - plain_point["preamp_tau"] == pytest.approx(rout * 10e-15,
+                                                                             rel=0.01)
+    assert loaded["gate_capacitance"] - plain_point["gate_capacitance"] == pytest.approx(
+        5e-15, rel=0.01)
+    assert loaded["offset_sigma"] > plain_point["offset_sigma"]

@@ -17,8 +17,9 @@ xbias{{ k }} vbn vbn 0 0 {{ nmos }} w={{ finger }} l={{ bias_length }} nf=1
 {% endfor %}
 * differential input around the common mode, both taps on it as for comparator A
 {% if mode == "decision" %}
-* -{{ input * 1e3 }} mV in the first conversion sets OUT low, +{{ input * 1e3 }} mV in the second sets it high
-vdiff vd 0 pwl(0 -{{ input }} {{ period / 2 }}n -{{ input }} {{ period / 2 + 0.1 }}n {{ input }})
+* {{ input * 1e3 }} mV below the trip point ({{ center * 1e3 }} mV) in the first
+* conversion sets OUT low, {{ input * 1e3 }} mV above it in the second sets it high
+vdiff vd 0 pwl(0 {{ '%.6g' % (center - input) }} {{ period + 1 }}n {{ '%.6g' % (center - input) }} {{ period + 1.1 }}n {{ '%.6g' % (center + input) }})
 {% elif mode == "offset" %}
 vdiff vd 0 dc 0
 {% endif %}
@@ -75,9 +76,13 @@ tran 0.05n {{ 2 * period }}n 0 0.1n
 meas tran strobe_edge when v(strobe)={{ vdd / 2 }} rise=1 td={{ period }}n
 meas tran out_edge when v(out)={{ vdd / 2 }} rise=1 td={{ period }}n
 let decision_time = out_edge - strobe_edge
+{% if tail %}
 meas tran supply_charge integ i(vdd) from={{ period }}n to={{ 2 * period }}n
 let conversion_charge = -supply_charge - {{ tail_fingers }}*@m.xdut.{{ tail }}.m{{ nmos }}[id]*{{ period }}e-9
 print decision_time conversion_charge
+{% else %}
+print decision_time
+{% endif %}
 {% else %}
 let low = -{{ span }}
 let high = {{ span }}

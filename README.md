@@ -54,8 +54,9 @@ The specification (signoff/stage.limits.toml) is a locked copy, and signoff comp
 | mdac_caps | MIM array of the MDAC, 32 half units of 62.5 fF in a 4 by 8 core with a dummy ring | doc/mdac_caps.md |
 | ref_ladder | res_xhigh_po ladder, eight segments between REFP and REFN with taps T1 to T7 | doc/ref_ladder.md |
 | ota | telescopic cascode OTA with split tail, replica bias and SC CMFB, sized by reigm from sizing/ota.toml | doc/ota.md |
+| comparator | switched-capacitor input with offset storage, resistively loaded preamplifier, StrongARM and SR latch, sized by reigm from sizing/comparator.toml | doc/comparator.md |
 
-reigm sizes the comparator (sizing/comparator.toml, schematic xschem/comparator.sch), but its layout and the stage are not built yet. signoff/pending lists them and whatever of the OTA is still open.
+The stage is not built yet. signoff/pending lists it and whatever of the cells is still open.
 
 ## reigm
 

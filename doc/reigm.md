@@ -286,7 +286,7 @@ A request that no comparator meets stops with an error that names the requiremen
 |---|---|---|
 | preamplifier gain, time constant, divider | .op and .ac with P1 high and P1E low, each top plate held at its own output by 10 GOhm | gain and divider at 1 MHz, time constant from the -3 dB point of the gain |
 | tail current | same .op | drain current of M5 |
-| decision time, charge | transient of two conversions of 40 ns, -1 mV then +1 mV | strobe to OUT at VDD/2 in the second, and the supply charge of the second less the tail current |
+| decision time, charge | the trip point by bisection, then a transient of two conversions of 200 ns, 1 mV below and then 1 mV above it | strobe to OUT at VDD/2 in the second, and the supply charge of the second less the tail current |
 | offset sigma, mean | 30 runs at tt_mm, seeds 1 to 30, one ngspice process each | trip point by 10 bisection steps from plus and minus 60 mV, one conversion a step |
 | systematic offset | one run at tt | the same bisection without mismatch |
 
@@ -344,8 +344,8 @@ Over the 8 comparisons of the linear and transient figures (six cases at tt, the
 | preamplifier time constant | 15% | 8 | -2.0% | -4.5% (comparator at ff) |
 | input divider | 15% | 8 | 0.0% | -0.1% (comparator at ss) |
 | tail current | 15% | 8 | 0.0% | under 0.1% |
-| decision time | 30% | 8 | -17.3% | -19.9% (comparator at ss) |
-| charge per conversion | 30% | 8 | -7.6% | -9.0% (comparator at tt) |
+| decision time | 30% | 8 | -19.5% | -31.1% (relaxed_offset) |
+| charge per conversion | 30% | 8 | -6.0% | -16.5% (relaxed_offset) |
 | offset sigma | 30% | 6 | +11.7% | +44.3% (two_comparators) |
 
 | case | preamplifier gain at tt | offset sigma predicted (mV) | 30 samples (mV) | error |
@@ -357,7 +357,7 @@ Over the 8 comparisons of the linear and transient figures (six cases at tt, the
 | tight_offset | 6.43 | 3.50 | 2.74 | +27.8% |
 | two_comparators | 8.38 | 3.45 | 2.39 | +44.3% |
 
-two_comparators misses the 30% and is listed as miss:comparator-agreement:two_comparators:tt:offset_sigma. Every offset prediction is high, and the error grows with the preamplifier gain. The latch term is the largest in each of them, and its weights come from the probe described above, so we read this as the latch offset depending on the preamplifier's output level (two_comparators runs a 3 uA tail, so its outputs sit lowest and its latch inputs in the weakest inversion). The prediction errs on the safe side for sizing. Every trip point without mismatch lay within 1.0 mV of zero. The decision time always comes out short, by 17 to 20%.
+two_comparators misses the 30% on its offset sigma and is listed as miss:comparator-agreement:two_comparators:tt:offset_sigma. Every offset prediction is high, and the error grows with the preamplifier gain. The latch term is the largest in each of them, and its weights come from the probe described above, so we read this as the latch offset depending on the preamplifier's output level (two_comparators runs a 3 uA tail, so its outputs sit lowest and its latch inputs in the weakest inversion). The prediction errs on the safe side for sizing. Every trip point without mismatch lay within 1.0 mV of zero. The decision time comes out short everywhere but at ff, and by 31.1% for relaxed_offset, whose 0.5 uA tail leaves its preamplifier outputs highest and its latch slowest to start. That case is listed as miss:comparator-agreement:relaxed_offset:tt:decision_time. It first passed at -17.9% with the input stepped from -1 to +1 mV about zero; since the input is stepped about the measured trip point (1 mV of overdrive, not 1.9 mV for this case), it misses.
 
 ## Comparator tests
 
