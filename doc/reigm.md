@@ -278,6 +278,8 @@ The latch offset is the input pair's threshold difference plus 0.04 times the cr
 
 The decision time is the integration of the latch (the tail node falls from where the reset left it, then the input pair's drains drop by one NMOS threshold and the outputs by one PMOS threshold, with the tail current at half its final value on average), then the regeneration, tau_reg ln(VDD / 2 / dV0) with tau_reg = Cx / (gm,ML2 + gm,ML3) and dV0 the imbalance that the input leaves, then one inverter and the NOR. The latch charge per decision counts the latch nodes, the tail node and the preamplifier outputs' recovery from the latch's kick. The phase logic adds four gate loads a conversion.
 
+The [choices] output_wiring and gate_wiring add a layout's wiring capacitance to each preamplifier output and gate. The stage's file leaves them at zero. With the 13.6 and 10.2 fF of the present comparator layout no design meets the stage's budget (doc/comparator.md).
+
 A request that no comparator meets stops with an error that names the requirement (input capacitor, offset sigma, decision time, current budget), and nothing is written. The cases in tests/cases/comparator/infeasible each expect one of these errors.
 
 `reigm verify PARAMS SCHEMATIC --corner tt ss ff --samples 30` netlists the written schematic with xschem and runs three kinds of ngspice decks on the kit's models. The bench feeds VBN from a two-finger IBIAS diode and puts both taps on the input common mode, as for comparator A.
