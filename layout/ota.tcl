@@ -12,16 +12,7 @@ proc fmt {value} { return [format %.3f $value] }
 layout_defaults
 
 # Topology
-# Each finger: instance, device, drain, gate, source. Dummies use the
-# device of their group and have every terminal on the rail.
-proc fingers_of {device instance drain gate source {count ""}} {
-    if {$count eq ""} { set count [device $device nf] }
-    set result {}
-    for {set index 1} {$index <= $count} {incr index} {
-        lappend result [list ${instance}_$index $device $drain $gate $source]
-    }
-    return $result
-}
+# Each finger: instance, device, drain, gate, source (fingers_of in common.tcl).
 
 proc split_fingers {device drain gate source} {
     set count [device $device nf]
