@@ -51,7 +51,8 @@ Findings
      - Budget of 7 mV random sigma and 5 mV systematic offset. The
        preamplifier has a gain of 6 or more and a time constant of 7 ns or
        less at about 1.8 uA each. The current budget was redone (34.7 uA).
-     - cmp_offset rows on the extracted comparator. reigm's comparator sizing checks
+     - cmp_offset rows on the extracted comparator, met at the three corners
+       by signoff sim (doc/comparator.md). reigm's comparator sizing checks
        its offset prediction against a 30-sample Monte Carlo of the
        schematic. The comparator now stores the preamplifier's offset on its
        input capacitors, so the pair counts divided by 1 + A and a gain of 3

@@ -28,11 +28,13 @@ proc mirrored {fingers} {
     return $result
 }
 
-set members(input) [mirrored [with_dummies 1 M1 VSS [centroid 1 {TAIL GP PA} {PB GN TAIL}]]]
+# In the pair and latch input rows the outputs face away from each other: an A
+# finger and the B finger beside it share their TAIL (or LT) strip
+set members(input) [mirrored [with_dummies 1 M1 VSS [centroid 1 {PA GP TAIL} {TAIL GN PB}]]]
 set members(tail) [mirrored [fingers M5 M5 TAIL VBN VSS]]
 lassign [fingers ML5 ML5 LT STROBE VSS] tail_left tail_right
 set members(latch_input) [mirrored [concat [list $tail_left] \
-    [with_dummies L1 ML1 VSS [centroid L1 {LT PA DA} {DB PB LT}]] [list $tail_right]]]
+    [with_dummies L1 ML1 VSS [centroid L1 {DA PA LT} {LT PB DB}]] [list $tail_right]]]
 set members(latch_n) [mirrored [with_dummies L2 ML2 VSS [centroid L2 {XA XB DA} {DB XA XB}]]]
 set members(latch_p) [mirrored [with_dummies L3 ML3 VDD [centroid L3 {VDD XB XA} {XB XA VDD}]]]
 set members(reset) [mirrored [concat [fingers MR MRXA XA STROBE VDD] [fingers MR MRDA DA STROBE VDD] \
@@ -78,14 +80,15 @@ set members(side_b_p) [concat [fingers LP I6P VDD XB YB] [fingers LP G3PA G3_X Y
 # input pair and of the latch input face the resistors between them. The
 # tracks of a side A net and its side B net get the same neighbours, with
 # rail tracks as shields where a row has no common net to put between them.
+# PA and PB have TAIL or VSS between them.
 array set orient {input 180 storage_l 180 storage_r 180 latch_input 180 latch_p 180}
 array set order {
-    input,sd {VSS TAIL VSS PA PB VSS}
+    input,sd {VSS PA TAIL PB VSS}
     input,gate {VSS GP GN VSS}
     storage_l,sd {GP PA}
     storage_r,sd {GN PB}
     latch_input,sd {VSS LT VSS DA DB VSS}
-    latch_input,gate {VSS PB PA VSS STROBE}
+    latch_input,gate {VSS PB VSS PA VSS STROBE}
     latch_n,sd {VSS DA XA XB DB VSS}
     latch_n,gate {VSS XA XB VSS}
     reset,sd {VDD XA XB VDD DB DA VDD}
@@ -243,6 +246,9 @@ set row_over {0 {inverters_p inverters_n select_low_p select_low_n}}
 set same_gap 0.6
 set well_gap 2.4
 set capacitor_gap 0.6
+
+# The input and tap columns of the outer switches pass down beside the logic
+set switch_gap 3.0
 set row_gap 2.4
 
 # Two PMOS rows keep their wells apart
@@ -408,9 +414,10 @@ proc item_type {item} {
 }
 
 proc gap_between {left right} {
-    global same_gap well_gap capacitor_gap
+    global same_gap well_gap capacitor_gap switch_gap
     set left_type [item_type $left]
     set right_type [item_type $right]
+    if {"$left $right" in {"switch_pl CINP" "CINN switch_pr"}} { return $switch_gap }
     if {$left_type eq "c" || $right_type eq "c"} { return $capacitor_gap }
     return [expr {$left_type eq $right_type ? $same_gap : $well_gap}]
 }

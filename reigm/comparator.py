@@ -40,6 +40,7 @@ CHOICES = {
     "tail_length": 4.0,         # um, tail mirror, as the IBIAS diode it copies
     "switch_length": 0.5,       # um, switches, logic and latch precharge devices
     "strobe_length": 2.0,       # um, the latch's tail, which limits its current
+    "latch_input_length": 0.5,  # um, latch input pair; its offset leads the latch's
     "pair_min_length": 1.0,     # um, shortest preamplifier input device
     "pair_max_fingers": 8,      # fingers of one preamplifier input device
     "capacitor_step": 10e-15,   # F, input capacitors tried from [input] capacitor up
@@ -247,7 +248,7 @@ def build(requirement, tail_fingers, latch_fingers, l1, fingers, load, latch_len
     devices = {
         "M1": device(NFET, fingers, l1, "preamplifier input"),
         "M5": device(NFET, tail_fingers, lt, "preamplifier tail"),
-        "ML1": device(NFET, latch_fingers, latch_length, "latch input"),
+        "ML1": device(NFET, latch_fingers, choices["latch_input_length"], "latch input"),
         "ML2": device(NFET, latch_fingers, latch_length, "latch cross-coupled NMOS"),
         "ML3": device(PFET, latch_fingers, latch_length, "latch cross-coupled PMOS"),
         "ML5": device(NFET, latch_fingers, choices["strobe_length"], "latch tail, strobe"),
@@ -505,13 +506,14 @@ def latch(design, corner, open_table, vdd, out, gain_to_latch):
 
     node, current, input_point = latch_input(str(open_table.folder), corner, vdd, round(out, 2),
                                              ll, w("ML1"), lt, w("ML5"))
-    n_mid = at_vgs(folder, NFET, corner, ll, half, 0.0, half)
-    p_mid = at_vgs(folder, PFET, corner, ll, half, 0.0, half)
+    n_input = at_vgs(folder, NFET, corner, ll, half, 0.0, half)
+    n_mid = at_vgs(folder, NFET, corner, devices["ML2"]["l"], half, 0.0, half)
+    p_mid = at_vgs(folder, PFET, corner, devices["ML3"]["l"], half, 0.0, half)
     n_logic = at_vgs(folder, NFET, corner, ls, half, 0.0, half)
     p_logic = at_vgs(folder, PFET, corner, ls, half, 0.0, half)
     p_high = at_vgs(folder, PFET, corner, ls, 0.05, 0.0, rail(pfet, vdd))
     vtn, vtp = n_mid["vth"], p_mid["vth"]
-    c_drain = (w("ML1") * n_mid["cdd_w"] + w("ML2") * n_mid["cdd_w"] + w("MR") * p_high["cdd_w"])
+    c_drain = (w("ML1") * n_input["cdd_w"] + w("ML2") * n_mid["cdd_w"] + w("MR") * p_high["cdd_w"])
     c_out = (w("ML2") * (n_mid["cdd_w"] + n_mid["cgg_w"]) +
              w("ML3") * (p_mid["cdd_w"] + p_mid["cgg_w"]) +
              w("MR") * p_high["cdd_w"] + w("MEQ") * p_high["cdd_w"] +
@@ -521,7 +523,7 @@ def latch(design, corner, open_table, vdd, out, gain_to_latch):
     # The tail node first falls from where the reset left it, about a threshold
     # below the inputs; the tail current then builds up from zero, so over the
     # integration it carries about half its final value.
-    c_tail = 2 * w("ML1") * n_mid["cgs_w"] + w("ML5") * n_mid["cdd_w"]
+    c_tail = 2 * w("ML1") * n_input["cgs_w"] + w("ML5") * n_mid["cdd_w"]
     tail_start = max(out - vtn - node, 0.0)
     integration = (c_tail * tail_start + 2 * (c_drain * vtn + c_out * vtp)) / (current / 2)
     start = input_point["gm_id"] * requirement["input"] * gain_to_latch * vtp
@@ -536,7 +538,7 @@ def latch(design, corner, open_table, vdd, out, gain_to_latch):
     # the tail node recharges in reset, and the preamplifier outputs recover
     # through their loads from the kick of the latch inputs' Cgs
     charge = vdd * (c_out * (1 + vtp / vdd) + 2 * c_drain + 2 * gate_load) + \
-        (c_tail + 2 * w("ML1") * n_mid["cgs_w"]) * tail_start
+        (c_tail + 2 * w("ML1") * n_input["cgs_w"]) * tail_start
     # phase logic: P1B, P1EB, SH and SHB (or SL and SLB) each charge once a conversion
     logic_charge = 4 * vdd * gate_load
     return {"decision_time": integration + regeneration + logic,

@@ -30,11 +30,16 @@ PLATES_MOVE = 11   # ns
 DECISION_LEAD = 160  # ns
 
 
-def deck(design, netlist, corner, mode, section=None, seed=None, extracted=False, center=0.0):
+def deck(design, netlist, corner, mode, section=None, seed=None, extracted=False, center=0.0,
+         steady=False):
     # The decision run holds the offset storage 160 ns longer in each conversion,
     # because the first decision kicks the preamplifier outputs and an 8 ns P1E
-    # leaves part of that kick, a millivolt or more, on the second.
-    lead = DECISION_LEAD if mode == "decision" else 0
+    # leaves part of that kick, a millivolt or more, on the second. A steady trip
+    # point decides in the second of two such conversions, after a first one 60 mV
+    # below, as the decision run does: the second conversion keeps a millivolt or
+    # more of the first (the latch's tail node floats up slowly in reset), so a trip
+    # point found from the operating point can lie on the wrong side of 1 mV.
+    lead = DECISION_LEAD if mode == "decision" or steady else 0
     requirement = design["requirement"]
     prediction = design["predictions"][corner]
     delay = requirement["plate_to_strobe"] * 1e9
@@ -49,7 +54,7 @@ def deck(design, netlist, corner, mode, section=None, seed=None, extracted=False
         library=kit.fast_library(), netlist=netlist, input=requirement["input"],
         period=PERIOD + lead, p1e=P1E_FALLS + lead, p1=P1_FALLS + lead, sw=PLATES_MOVE + lead,
         strobe=round(PLATES_MOVE + lead + delay, 3), delay=round(delay, 3), span=SPAN, steps=STEPS,
-        center=center)
+        center=center, conversions=2 if steady else 1)
 
 
 def netlist_of(schematic, folder, root="."):
@@ -63,7 +68,7 @@ def simulate(design, schematic, corner, folder, root="."):
     log = spice.run(deck(design, netlist, corner, "ac"), folder / "ac")
     values = printed(log, ["tail", "preamp_out", "tail_current", "preamp_gain", "divider_gain",
                            "preamp_tau"])
-    center = trip_point(design, netlist, corner, folder / "trip", corner)
+    center = trip_point(design, netlist, corner, folder / "trip", corner, steady=True)
     log = spice.run(deck(design, netlist, corner, "decision", center=center),
                     folder / "decision")
     values.update(printed(log, ["decision_time", "conversion_charge"]))
@@ -74,15 +79,17 @@ def decision_time(design, netlist, corner, folder):
     """Trip point and decision time of an extracted netlist, whose devices are
     renumbered, so the charge (which reads the tail device) is left out."""
     folder = Path(folder)
-    center = trip_point(design, netlist, corner, folder / "trip", corner)
+    center = trip_point(design, netlist, corner, folder / "trip", corner, steady=True)
     log = spice.run(deck(design, netlist, corner, "decision", extracted=True, center=center),
                     folder / "decision")
     return center, printed(log, ["decision_time"])["decision_time"]
 
 
-def trip_point(design, netlist, corner, folder, section, seed=None):
-    """Input at which the decision flips, by a fixed number of bisection steps in one run."""
-    log = spice.run(deck(design, netlist, corner, "offset", section, seed), folder)
+def trip_point(design, netlist, corner, folder, section, seed=None, steady=False):
+    """Input at which the decision flips, by a fixed number of bisection steps in one run;
+    steady decides in the second of two conversions of the decision run's timing."""
+    log = spice.run(deck(design, netlist, corner, "offset", section, seed, steady=steady),
+                    folder)
     offset = printed(log, ["offset_mv"])["offset_mv"] * 1e-3
     resolution = 2 * SPAN / 2 ** STEPS
     if abs(offset) > SPAN - resolution:

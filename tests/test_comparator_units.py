@@ -64,8 +64,16 @@ def broken(tmp_path, text):
 def test_stage_requirement_reads():
     requirement = comparator.read_requirements(STAGE)
     assert requirement["comparators"] == 4
-    assert requirement["cin"] == 40e-15
-    assert requirement["choices"] == comparator.CHOICES
+    assert requirement["cin"] == 80e-15
+    assert requirement["choices"] == dict(comparator.CHOICES, latch_input_length=2.0)
+
+
+def test_latch_input_length_is_the_input_pair_only():
+    requirement = comparator.read_requirements(STAGE)
+    requirement["choices"]["latch_input_length"] = 1.0
+    design = comparator.build(requirement, 2, 2, 1.0, 2, 40, 0.5, 80e-15)
+    assert design["devices"]["ML1"]["l"] == 1.0
+    assert design["devices"]["ML2"]["l"] == design["devices"]["ML3"]["l"] == 0.5
 
 
 @pytest.mark.parametrize("edit, message", [
@@ -73,7 +81,8 @@ def test_stage_requirement_reads():
     (lambda text: re.sub(r"\[bias\][^\[]*", "", text), r"\[bias\] is missing"),
     (lambda text: text.replace('name = "comparator"', 'name = "comparator"\nspeed = 3'),
      r"unknown keys speed"),
-    (lambda text: text + "\nspeed = 3\n", r"\[bias\] has unknown keys speed"),
+    (lambda text: text.replace("[bias]\n", "[bias]\nspeed = 3\n"),
+     r"\[bias\] has unknown keys speed"),
     (lambda text: text.replace('block = "comparator"', 'block = "ota"'),
      r'block must be "comparator"'),
     (lambda text: text.replace("sigma = 7e-3", 'sigma = "7 mV"'),
@@ -374,8 +383,11 @@ def test_extracted_decision_runs_about_the_trip_point(monkeypatch, design, tmp_p
     monkeypatch.setattr(spice, "run", run)
     trip, decision = comparator_verify.decision_time(design, tmp_path / "x.spice", "tt", tmp_path)
     assert trip == pytest.approx(-3.5e-3) and decision == pytest.approx(1.2e-9)
-    # 1 mV below the trip point, then 1 mV above it, and no read of a renumbered device
-    assert "pwl(0 -0.0045 " in decks[1] and " -0.0025)" in decks[1]
+    # the trip point decides in the second of two conversions of the decision run
+    assert "tran 0.1n 400n" in decks[0] and "at=399n" in decks[0]
+    assert "pwl(0 -0.06 201n -0.06 201.1n 0)" in decks[0]
+    # 60 mV below the trip point, then 1 mV above it, and no read of a renumbered device
+    assert "pwl(0 -0.0635 " in decks[1] and " -0.0025)" in decks[1]
     assert "@m.xdut" not in decks[1]
 
 

@@ -28,7 +28,7 @@ C {devices/lab_pin.sym} 320 -170 0 1 {name=l5 sig_type=std_logic lab=BP}
 C {devices/lab_pin.sym} 280 -200 0 0 {name=l6 sig_type=std_logic lab=P1B}
 C {devices/lab_pin.sym} 320 -230 0 1 {name=l7 sig_type=std_logic lab=INP}
 C {devices/lab_pin.sym} 320 -200 0 1 {name=l8 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 500 -200 0 0 {name=CINP model=cap_mim_m3_1 W=4.85 L=4.85 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 -200 0 0 {name=CINP model=cap_mim_m3_1 W=6.17 L=6.17 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 500 -230 0 0 {name=l9 sig_type=std_logic lab=GP}
 C {devices/lab_pin.sym} 500 -170 0 0 {name=l10 sig_type=std_logic lab=BP}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 700 -200 0 0 {name=SRP model=pfet_g5v0d10v5 W=2 L=0.5 nf=1 mult=1 spiceprefix=X}
@@ -46,7 +46,7 @@ C {devices/lab_pin.sym} 1120 -170 0 1 {name=l19 sig_type=std_logic lab=BN}
 C {devices/lab_pin.sym} 1080 -200 0 0 {name=l20 sig_type=std_logic lab=P1B}
 C {devices/lab_pin.sym} 1120 -230 0 1 {name=l21 sig_type=std_logic lab=INN}
 C {devices/lab_pin.sym} 1120 -200 0 1 {name=l22 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 0 0 0 {name=CINN model=cap_mim_m3_1 W=4.85 L=4.85 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 0 0 0 {name=CINN model=cap_mim_m3_1 W=6.17 L=6.17 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 100 -30 0 0 {name=l23 sig_type=std_logic lab=GN}
 C {devices/lab_pin.sym} 100 30 0 0 {name=l24 sig_type=std_logic lab=BN}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 0 0 0 {name=SRN model=pfet_g5v0d10v5 W=2 L=0.5 nf=1 mult=1 spiceprefix=X}
@@ -214,54 +214,54 @@ C {devices/lab_pin.sym} 720 970 0 1 {name=l153 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 680 1000 0 0 {name=l154 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 720 1030 0 1 {name=l155 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 720 1000 0 1 {name=l156 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 900 1000 0 0 {name=RLA1 model=res_xhigh_po_0p69 L=40 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 900 1000 0 0 {name=RLA1 model=res_xhigh_po_0p69 L=32.5 mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 900 1030 0 0 {name=l157 sig_type=std_logic lab=RA_1}
 C {devices/lab_pin.sym} 900 970 0 0 {name=l158 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 880 1000 0 0 {name=l159 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1100 1000 0 0 {name=RLA2 model=res_xhigh_po_0p69 L=40 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1100 1000 0 0 {name=RLA2 model=res_xhigh_po_0p69 L=32.5 mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 1030 0 0 {name=l160 sig_type=std_logic lab=RA_2}
 C {devices/lab_pin.sym} 1100 970 0 0 {name=l161 sig_type=std_logic lab=RA_1}
 C {devices/lab_pin.sym} 1080 1000 0 0 {name=l162 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 100 1200 0 0 {name=RLA3 model=res_xhigh_po_0p69 L=40 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 100 1200 0 0 {name=RLA3 model=res_xhigh_po_0p69 L=32.5 mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 100 1230 0 0 {name=l163 sig_type=std_logic lab=RA_3}
 C {devices/lab_pin.sym} 100 1170 0 0 {name=l164 sig_type=std_logic lab=RA_2}
 C {devices/lab_pin.sym} 80 1200 0 0 {name=l165 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 300 1200 0 0 {name=RLA4 model=res_xhigh_po_0p69 L=40 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 300 1200 0 0 {name=RLA4 model=res_xhigh_po_0p69 L=32.5 mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 1230 0 0 {name=l166 sig_type=std_logic lab=PA}
 C {devices/lab_pin.sym} 300 1170 0 0 {name=l167 sig_type=std_logic lab=RA_3}
 C {devices/lab_pin.sym} 280 1200 0 0 {name=l168 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 500 1200 0 0 {name=RLB1 model=res_xhigh_po_0p69 L=40 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 500 1200 0 0 {name=RLB1 model=res_xhigh_po_0p69 L=32.5 mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 500 1230 0 0 {name=l169 sig_type=std_logic lab=RB_1}
 C {devices/lab_pin.sym} 500 1170 0 0 {name=l170 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 480 1200 0 0 {name=l171 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 700 1200 0 0 {name=RLB2 model=res_xhigh_po_0p69 L=40 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 700 1200 0 0 {name=RLB2 model=res_xhigh_po_0p69 L=32.5 mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 700 1230 0 0 {name=l172 sig_type=std_logic lab=RB_2}
 C {devices/lab_pin.sym} 700 1170 0 0 {name=l173 sig_type=std_logic lab=RB_1}
 C {devices/lab_pin.sym} 680 1200 0 0 {name=l174 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 900 1200 0 0 {name=RLB3 model=res_xhigh_po_0p69 L=40 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 900 1200 0 0 {name=RLB3 model=res_xhigh_po_0p69 L=32.5 mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 900 1230 0 0 {name=l175 sig_type=std_logic lab=RB_3}
 C {devices/lab_pin.sym} 900 1170 0 0 {name=l176 sig_type=std_logic lab=RB_2}
 C {devices/lab_pin.sym} 880 1200 0 0 {name=l177 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1100 1200 0 0 {name=RLB4 model=res_xhigh_po_0p69 L=40 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1100 1200 0 0 {name=RLB4 model=res_xhigh_po_0p69 L=32.5 mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 1230 0 0 {name=l178 sig_type=std_logic lab=PB}
 C {devices/lab_pin.sym} 1100 1170 0 0 {name=l179 sig_type=std_logic lab=RB_3}
 C {devices/lab_pin.sym} 1080 1200 0 0 {name=l180 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 100 1400 0 0 {name=ML1A_1 model=nfet_g5v0d10v5 W=2 L=0.5 nf=1 mult=1 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 100 1400 0 0 {name=ML1A_1 model=nfet_g5v0d10v5 W=2 L=2 nf=1 mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 120 1370 0 1 {name=l181 sig_type=std_logic lab=DA}
 C {devices/lab_pin.sym} 80 1400 0 0 {name=l182 sig_type=std_logic lab=PA}
 C {devices/lab_pin.sym} 120 1430 0 1 {name=l183 sig_type=std_logic lab=LT}
 C {devices/lab_pin.sym} 120 1400 0 1 {name=l184 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 1400 0 0 {name=ML1A_2 model=nfet_g5v0d10v5 W=2 L=0.5 nf=1 mult=1 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 1400 0 0 {name=ML1A_2 model=nfet_g5v0d10v5 W=2 L=2 nf=1 mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 320 1370 0 1 {name=l185 sig_type=std_logic lab=DA}
 C {devices/lab_pin.sym} 280 1400 0 0 {name=l186 sig_type=std_logic lab=PA}
 C {devices/lab_pin.sym} 320 1430 0 1 {name=l187 sig_type=std_logic lab=LT}
 C {devices/lab_pin.sym} 320 1400 0 1 {name=l188 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 500 1400 0 0 {name=ML1B_1 model=nfet_g5v0d10v5 W=2 L=0.5 nf=1 mult=1 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 500 1400 0 0 {name=ML1B_1 model=nfet_g5v0d10v5 W=2 L=2 nf=1 mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 520 1370 0 1 {name=l189 sig_type=std_logic lab=DB}
 C {devices/lab_pin.sym} 480 1400 0 0 {name=l190 sig_type=std_logic lab=PB}
 C {devices/lab_pin.sym} 520 1430 0 1 {name=l191 sig_type=std_logic lab=LT}
 C {devices/lab_pin.sym} 520 1400 0 1 {name=l192 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 700 1400 0 0 {name=ML1B_2 model=nfet_g5v0d10v5 W=2 L=0.5 nf=1 mult=1 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 700 1400 0 0 {name=ML1B_2 model=nfet_g5v0d10v5 W=2 L=2 nf=1 mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 720 1370 0 1 {name=l193 sig_type=std_logic lab=DB}
 C {devices/lab_pin.sym} 680 1400 0 0 {name=l194 sig_type=std_logic lab=PB}
 C {devices/lab_pin.sym} 720 1430 0 1 {name=l195 sig_type=std_logic lab=LT}
@@ -411,12 +411,12 @@ C {devices/lab_pin.sym} 520 2370 0 1 {name=l309 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 480 2400 0 0 {name=l310 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 520 2430 0 1 {name=l311 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 520 2400 0 1 {name=l312 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 700 2400 0 0 {name=DML1_1 model=nfet_g5v0d10v5 W=2 L=0.5 nf=1 mult=1 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 700 2400 0 0 {name=DML1_1 model=nfet_g5v0d10v5 W=2 L=2 nf=1 mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 720 2370 0 1 {name=l313 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 680 2400 0 0 {name=l314 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 720 2430 0 1 {name=l315 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 720 2400 0 1 {name=l316 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 2400 0 0 {name=DML1_2 model=nfet_g5v0d10v5 W=2 L=0.5 nf=1 mult=1 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 2400 0 0 {name=DML1_2 model=nfet_g5v0d10v5 W=2 L=2 nf=1 mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 920 2370 0 1 {name=l317 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 880 2400 0 0 {name=l318 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 920 2430 0 1 {name=l319 sig_type=std_logic lab=VSS}

@@ -17,9 +17,13 @@ xbias{{ k }} vbn vbn 0 0 {{ nmos }} w={{ finger }} l={{ bias_length }} nf=1
 {% endfor %}
 * differential input around the common mode, both taps on it as for comparator A
 {% if mode == "decision" %}
-* {{ input * 1e3 }} mV below the trip point ({{ center * 1e3 }} mV) in the first
+* {{ span * 1e3 }} mV below the trip point ({{ center * 1e3 }} mV) in the first
 * conversion sets OUT low, {{ input * 1e3 }} mV above it in the second sets it high
-vdiff vd 0 pwl(0 {{ '%.6g' % (center - input) }} {{ period + 1 }}n {{ '%.6g' % (center - input) }} {{ period + 1.1 }}n {{ '%.6g' % (center + input) }})
+vdiff vd 0 pwl(0 {{ '%.6g' % (center - span) }} {{ period + 1 }}n {{ '%.6g' % (center - span) }} {{ period + 1.1 }}n {{ '%.6g' % (center + input) }})
+{% elif mode == "offset" and conversions == 2 %}
+* the first conversion decides {{ span * 1e3 }} mV below the second's input, as in the decision run
+vdiff vd vfirst dc 0
+vbefore vfirst 0 pwl(0 -{{ span }} {{ period + 1 }}n -{{ span }} {{ period + 1.1 }}n 0)
 {% elif mode == "offset" %}
 vdiff vd 0 dc 0
 {% endif %}
@@ -90,8 +94,8 @@ let k = 0
 while k < {{ steps }}
   let middle = (low + high)/2
   alter vdiff dc = $&middle
-  tran 0.1n {{ period }}n 0 0.2n
-  meas tran decided find v(out) at={{ period - 1 }}n
+  tran 0.1n {{ conversions * period }}n 0 0.2n
+  meas tran decided find v(out) at={{ conversions * period - 1 }}n
   if decided > {{ vdd / 2 }}
     let high = middle
   else

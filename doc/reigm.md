@@ -261,7 +261,7 @@ We first reset the top plates to a fixed level, as the plan had it. With that in
 The requirement file gives the offset budget (random sigma and systematic offset), the plate-to-strobe delay, the decision time allowed from strobe to OUT with a given input, the conversion rate, the smallest and largest input capacitor, the input common mode, the supply range, the current budget with the number of comparators that share it, and the IBIAS diode that VBN comes from. reigm then works in this order.
 
 1. The smallest input capacitor must keep sqrt(2 kT/C) at 85 C within a tenth of the offset budget.
-2. For each input capacitor from the smallest up (10 fF steps), each tail of whole mirror units (0.5 uA), each input-pair length and even finger count (one ABBA row) and each load length, reigm predicts the offset sigma at every corner. A candidate must meet 0.85 of the budget at the worst corner and keep a preamplifier gain of 3 or more. The latch is fixed at two fingers of L = 0.5 um for its pairs and two of L = 2 um for its tail, the one latch whose offset weights we have probed (below).
+2. For each input capacitor from the smallest up (10 fF steps), each tail of whole mirror units (0.5 uA), each input-pair length and even finger count (one ABBA row) and each load length, reigm predicts the offset sigma at every corner. A candidate must meet 0.85 of the budget at the worst corner and keep a preamplifier gain of 3 or more. The latch is fixed at two fingers for each pair, L = 0.5 um for the cross-coupled pairs and two fingers of L = 2 um for its tail, the latch whose offset weights we have probed (below). The input pair's length is the design choice latch_input_length, 0.5 um unless the requirement file sets it.
 3. The candidates with the least input capacitor and then the least tail current are tried in the order of their area (gate area of the matched pairs and the load resistors). The first whose decision time and current (tail plus latch and logic charge at the conversion rate) fit at every corner is taken.
 
 At each corner the prediction follows the tail mirror from the IBIAS diode and solves the pair's operating point with each gate on its own output, out = VDD - R I/2, as the offset storage leaves it. Then
@@ -274,7 +274,7 @@ At each corner the prediction follows the tail mirror from the IBIAS diode and s
 
 Cload is each resistor node's parasitic weighted by the square of its fraction of the resistance from VDD, about a third of the total as for a distributed line. The latch input is off in reset, because its source floats up, so its gate capacitance is read at VGS = 0. sigma_pair is the Pelgrom coefficient of the tables over sqrt(W L), and sigma_load the resistors' mismatch (4.64% um in the kit) over the pair's gm/ID. sigma_inj is half the storage switch's channel capacitance times its threshold sigma, over the top-plate capacitance. The capacitor mismatch of the kit (0.47% um) moves the trip point only with the difference between the input's and the taps' common mode, which is zero in the stage, so it does not enter.
 
-The latch offset is the input pair's threshold difference plus 0.04 times the cross-coupled NMOS pair's and 0.73 times the PMOS pair's. These weights are not from the tables. We probed an earlier sizing of the stage's comparator with the same latch (M1 of two fingers, 40 fF) at tt, moving delvto of both fingers of one device by plus and minus 5 mV and bisecting the trip point in 14 steps. The trip point moved by 0.320, 0.013 and 0.234 mV per mV for ML1A, ML2A and ML3A. The same probe of the present sizing gave 0.571, 0.191 and -0.133, with plus and minus steps far from equal (ML2A moved by +1.88 and -0.03 mV), and a probe of a latch with four fingers gave 0.541, 0.171 and 0.011. So the weights are a rough model of a regeneration that depends on the whole latch, and the 30-sample Monte Carlo is what we hold the offset prediction to. The latch term is the largest one in every case, so a latch sized by the regeneration time constant, as the plan has it, waits for a latch offset model that holds across sizes.
+The latch offset is the input pair's threshold difference plus 0.04 times the cross-coupled NMOS pair's and 0.73 times the PMOS pair's. These weights are not from the tables. We probed an earlier sizing of the stage's comparator with the same latch (M1 of two fingers, 40 fF) at tt, moving delvto of both fingers of one device by plus and minus 5 mV and bisecting the trip point in 14 steps. The trip point moved by 0.320, 0.013 and 0.234 mV per mV for ML1A, ML2A and ML3A. The same probe of the present sizing gave 0.571, 0.191 and -0.133, with plus and minus steps far from equal (ML2A moved by +1.88 and -0.03 mV), and a probe of a latch with four fingers gave 0.541, 0.171 and 0.011. So the weights are a rough model of a regeneration that depends on the whole latch, and the 30-sample Monte Carlo is what we hold the offset prediction to. The offset study of the extracted stage comparator (doc/comparator.md, Layout) points the same way: there, four times the PMOS pair's area left case A's sigma where it was (10.35 and 10.70 mV over the same 30 draws), while twice the input pair's area cut it to 8.36 mV. The weight of 0.73 overstates the PMOS pair of that latch, and reigm credits a longer latch input too little. The latch term is the largest one in every case, so a latch sized by the regeneration time constant, as the plan has it, waits for a latch offset model that holds across sizes.
 
 The decision time is the integration of the latch (the tail node falls from where the reset left it, then the input pair's drains drop by one NMOS threshold and the outputs by one PMOS threshold, with the tail current at half its final value on average), then the regeneration, tau_reg ln(VDD / 2 / dV0) with tau_reg = Cx / (gm,ML2 + gm,ML3) and dV0 the imbalance that the input leaves, then one inverter and the NOR. The latch charge per decision counts the latch nodes, the tail node and the preamplifier outputs' recovery from the latch's kick. The phase logic adds four gate loads a conversion.
 
@@ -288,7 +288,7 @@ A request that no comparator meets stops with an error that names the requiremen
 |---|---|---|
 | preamplifier gain, time constant, divider | .op and .ac with P1 high and P1E low, each top plate held at its own output by 10 GOhm | gain and divider at 1 MHz, time constant from the -3 dB point of the gain |
 | tail current | same .op | drain current of M5 |
-| decision time, charge | the trip point by bisection, then a transient of two conversions of 200 ns, 1 mV below and then 1 mV above it | strobe to OUT at VDD/2 in the second, and the supply charge of the second less the tail current |
+| decision time, charge | the trip point by bisection, each step deciding in the second of two conversions of 200 ns after a first 60 mV below it; then a transient of two conversions, 60 mV below the trip point and then 1 mV above it | strobe to OUT at VDD/2 in the second, and the supply charge of the second less the tail current |
 | offset sigma, mean | 30 runs at tt_mm, seeds 1 to 30, one ngspice process each | trip point by 10 bisection steps from plus and minus 60 mV, one conversion a step |
 | systematic offset | one run at tt | the same bisection without mismatch |
 
@@ -296,34 +296,34 @@ The linear figures must agree within 15%. The decision time and charge come from
 
 ## Worked example: the stage's comparator
 
-sizing/comparator.toml asks for 7 mV of random sigma and 5 mV of systematic offset, a plate-to-strobe delay of 6.7 ns (A's delay at the fast corner), 5 ns from strobe to OUT with 1 mV, input capacitors of 40 to 80 fF, and four comparators in 7.7 uA, with VBN from the two-finger IBIAS diode at 1 uA. `make sizing` writes sizing/comparator.json and xschem/comparator.sch, which are committed.
+sizing/comparator.toml asks for 7 mV of random sigma and 5 mV of systematic offset, a plate-to-strobe delay of 6.7 ns (A's delay at the fast corner), 5 ns from strobe to OUT with 1 mV, input capacitors of 80 fF, and four comparators in 7.7 uA, with VBN from the two-finger IBIAS diode at 1 uA. `make sizing` writes sizing/comparator.json and xschem/comparator.sch, which are committed.
 
-No design with 40 fF meets 0.85 of the budget with a gain of 3, so the search stops at 50 fF and the first tail, two mirror units (1.01 uA).
+The file sets two choices from the offset study of the extracted cell (doc/comparator.md, Layout): the smallest input capacitor tried is 80 fF, also the largest, and the latch input pair is 2 um long. The search takes the first tail, two mirror units (1.01 uA), and loads of four 32.5 um segments. With 50 fF and a latch input of 0.5 um reigm meets its budget too, but the extracted cell of that sizing missed cmp_offset_3sigma.
 
 | device | fingers of 2 um | L (um) | role |
 |---|---|---|---|
 | M1A, M1B | 2 | 1.0 | preamplifier input pair |
 | M5 | 2 | 4 | preamplifier tail |
-| RLA, RLB | 4 segments of 40 um | | loads, 505 kOhm |
-| ML1A, ML1B | 2 | 0.5 | latch input pair |
+| RLA, RLB | 4 segments of 32.5 um | | loads, 410 kOhm |
+| ML1A, ML1B | 2 | 2.0 | latch input pair |
 | ML2A, ML2B | 2 | 0.5 | latch cross-coupled NMOS |
 | ML3A, ML3B | 2 | 0.5 | latch cross-coupled PMOS |
 | ML5 | 2 | 2 | latch tail |
-| CINP, CINN | 4.85 um square | | 50 fF |
+| CINP, CINN | 6.17 um square | | 80 fF |
 | switches, precharge, logic | 1 | 0.5 | |
 
-At tt the preamplifier outputs and gates sit at 3.04 V and the tail node at 1.76 V. The gain is 5.19, the time constant 5.42 ns and the divider 0.739, so 70.8% of the step has settled at the strobe. The predicted offset sigma at tt is 4.95 mV: 4.57 mV from the latch, 1.72 mV from the pair, 0.81 mV from the storage switch's charge and 0.09 mV from the loads. At ss it is 5.84 mV and at ff 3.99 mV. The current is 1.46 uA per comparator (1.01 uA of tail, 0.45 uA of latch and logic charge), 5.8 uA for four.
+At tt the preamplifier outputs and gates sit at 3.09 V and the tail node at 1.80 V. The gain is 4.24, the time constant 5.79 ns and the divider 0.829, so 68.3% of the step has settled at the strobe. The predicted offset sigma at tt is 4.62 mV: 4.18 mV from the latch, 1.88 mV from the pair, 0.52 mV from the storage switch's charge and 0.11 mV from the loads. At ss it is 5.53 mV and at ff 3.65 mV. The current is 1.54 uA per comparator (1.01 uA of tail, 0.53 uA of latch and logic charge), 6.2 uA for four.
 
 By hand, with the kit's own mismatch parameters (sw_mm_vth0 of 8.2 mV um for each nfet_g5v0d10v5 and 12 mV um for each pfet_g5v0d10v5, so 11.6 and 17.0 mV um for a pair) and reigm's gain, settled fraction and divider at tt:
 
 | term | by hand | reigm |
 |---|---|---|
-| pair, 11.6 / sqrt(4) / (1 + 5.19) / 0.708 / 0.739 | 1.79 mV | 1.72 mV (table coefficient 11.15 mV um at L = 1 um) |
-| latch, sqrt(8.2^2 + (0.04 x 8.2)^2 + (0.73 x 12.0)^2) / 5.19 / 0.708 / 0.739 | 4.43 mV | 4.57 mV (table coefficients 11.68 and 17.9 mV um at L = 0.5 um) |
-| loads, 1.414 x 4.64% / sqrt(0.69 x 160) / 20.7 / 6.19 / 0.708 / 0.739 | 0.09 mV | 0.09 mV |
-| total, with reigm's 0.81 mV of charge injection | 4.84 mV | 4.95 mV |
+| pair, 11.6 / sqrt(4) / (1 + 4.24) / 0.683 / 0.829 | 1.96 mV | 1.88 mV (table coefficient 11.15 mV um at L = 1 um) |
+| latch, sqrt((11.6 / sqrt(8))^2 + (0.04 x 8.2)^2 + (0.73 x 12.0)^2) / 4.24 / 0.683 / 0.829 | 4.03 mV | 4.18 mV (table coefficients at L = 2 um for the input pair and 0.5 um for the others) |
+| loads, 1.414 x 4.64% / sqrt(0.69 x 130) / 20.7 / 5.24 / 0.683 / 0.829 | 0.11 mV | 0.11 mV |
+| total, with reigm's 0.52 mV of charge injection | 4.51 mV | 4.62 mV |
 
-The 30-sample Monte Carlo of the same design (`reigm verify sizing/comparator.json xschem/comparator.sch --corner tt ss ff --samples 30`) gave a sigma of 4.60 mV, a mean of 0.88 mV and a worst sample of 11.8 mV. Without mismatch the trip point is -0.88 mV. The 30 samples and the run without mismatch took 46 s on two workers, about 2.9 s of one core a run.
+The 30-sample Monte Carlo of the same design (`reigm verify sizing/comparator.json xschem/comparator.sch --corner tt --samples 30 --jobs 2`) gave a sigma of 3.71 mV, a mean of 0.71 mV and a worst sample of 7.79 mV. Without mismatch the trip point is +0.06 mV. The 30 samples and the run without mismatch took 49 s on two workers. signoff's schematic Monte Carlo of case A at typical gave 5.43 mV (doc/comparator.md, Results), with other libraries and draws.
 
 ## Comparator agreement
 
@@ -338,28 +338,32 @@ test_agreement_within_tolerance of tests/test_comparator.py sizes every case of 
 | two_comparators | 5 | 4 | 5 | 2 | |
 | low_supply_fast_decision | 7 | 6.7 | 2 | 4 | supply 2.8 to 3.3 V |
 
-Over the 8 comparisons of the linear and transient figures (six cases at tt, the stage's comparator also at ss and ff) and the 6 Monte Carlo runs, the errors were as follows, from the run of tests/test_comparator.py on the tables of `make tables`.
+Over the 8 comparisons of the linear and transient figures (six cases at tt, the stage's comparator also at ss and ff) and the 6 Monte Carlo runs, the errors were as follows, from a run of the test's size_and_verify over every case on the tables of `make tables` (the same cases, decks and seeds as tests/test_comparator.py, rows dumped to a file).
 
 | figure | allowed | comparisons | median error | worst error |
 |---|---|---|---|---|
-| preamplifier gain | 15% | 8 | +0.1% | +0.2% (low_supply_fast_decision) |
-| preamplifier time constant | 15% | 8 | -2.0% | -4.5% (comparator at ff) |
-| input divider | 15% | 8 | 0.0% | -0.1% (comparator at ss) |
+| preamplifier gain | 15% | 8 | +0.2% | +0.2% (low_supply_fast_decision) |
+| preamplifier time constant | 15% | 8 | -2.7% | -25.6% (comparator at ff) |
+| input divider | 15% | 8 | 0.0% | under 0.1% |
 | tail current | 15% | 8 | 0.0% | under 0.1% |
-| decision time | 30% | 8 | -19.5% | -31.1% (relaxed_offset) |
-| charge per conversion | 30% | 8 | -6.0% | -16.5% (relaxed_offset) |
-| offset sigma | 30% | 6 | +11.7% | +44.3% (two_comparators) |
+| decision time | 30% | 8 | -16.3% | -28.7% (comparator at tt and ss) |
+| charge per conversion | 30% | 8 | -3.8% | -8.6% (comparator at tt) |
+| offset sigma | 30% | 6 | +18.7% | +44.3% (two_comparators) |
 
 | case | preamplifier gain at tt | offset sigma predicted (mV) | 30 samples (mV) | error |
 |---|---|---|---|---|
-| comparator (the stage) | 5.19 | 4.95 | 4.60 | +7.6% |
+| comparator (the stage) | 4.24 | 4.62 | 3.71 | +24.6% |
 | relaxed_offset | 4.16 | 5.88 | 5.33 | +10.3% |
 | short_delay | 4.74 | 4.99 | 4.51 | +10.7% |
 | low_supply_fast_decision | 5.13 | 5.03 | 4.46 | +12.7% |
 | tight_offset | 6.43 | 3.50 | 2.74 | +27.8% |
 | two_comparators | 8.38 | 3.45 | 2.39 | +44.3% |
 
-two_comparators misses the 30% on its offset sigma and is listed as miss:comparator-agreement:two_comparators:tt:offset_sigma. Every offset prediction is high, and the error grows with the preamplifier gain. The latch term is the largest in each of them, and its weights come from the probe described above, so we read this as the latch offset depending on the preamplifier's output level (two_comparators runs a 3 uA tail, so its outputs sit lowest and its latch inputs in the weakest inversion). The prediction errs on the safe side for sizing. Every trip point without mismatch lay within 1.0 mV of zero. The decision time comes out short everywhere but at ff, and by 31.1% for relaxed_offset, whose 0.5 uA tail leaves its preamplifier outputs highest and its latch slowest to start. That case is listed as miss:comparator-agreement:relaxed_offset:tt:decision_time. It first passed at -17.9% with the input stepped from -1 to +1 mV about zero; since the input is stepped about the measured trip point (1 mV of overdrive, not 1.9 mV for this case), it misses.
+two_comparators misses the 30% on its offset sigma and is listed as miss:comparator-agreement:two_comparators:tt:offset_sigma. Every offset prediction is high, and the error grows with the preamplifier gain. The latch term is the largest in each of them, and its weights come from the probe described above, so we read this as the latch offset depending on the preamplifier's output level (two_comparators runs a 3 uA tail, so its outputs sit lowest and its latch inputs in the weakest inversion). The stage's comparator, with its latch input at L = 2 um, comes out 24.6% high, in line with the extracted study, where the input pair's area counts more than the weights give. The prediction errs on the safe side for sizing. Every trip point without mismatch lay within 1.0 mV of zero.
+
+The stage's comparator misses the 15% on its preamplifier time constant at ff (5.66 ns predicted, 7.61 ns from the .ac run) and is listed as miss:comparator-agreement:comparator:ff:preamp_tau. In the .op the latch input sits at VGS = 0.90 V at tt and 1.08 V at ff, near its threshold, while reigm reads its gate capacitance at VGS = 0; at L = 2 um that gate is a larger part of the output's load, and the gap is -11.1% at tt and -5.3% at ss.
+
+The decision time comes out short everywhere, by 11.7% to 28.7%. The decision run now finds the trip point in the second of two conversions, after a first one 60 mV below, as its own transient runs: on the stage's extracted cell a trip point found from the operating point lay 1.2 mV below the one that the second conversion sees, so that 1 mV above it did not flip the latch. relaxed_offset agrees at -11.7%; it missed by -31.1% while the trip point came from the operating point.
 
 ## Comparator tests
 
