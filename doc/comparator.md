@@ -126,4 +126,4 @@ Each case from 30 samples at each corner (`signoff sim`; mean and sigma of the p
 
 Both rows hold at every corner on the extracted cell: cmp_offset_3sigma at 25.0 mV at most (slow_hot_low, 30 allowed), cmp_offset_samples at 18.7 mV at most. signoff's run judges the Monte Carlo rows at typical only; the other two corners come from `signoff sim` as above. The extracted offset sigma of A is now within 1.1 mV of the schematic's (signoff sim) at every corner, against 3.0 to 5.4 mV more with the first layout. The mean of A on the extracted cell, +2.7 to +4.6 mV, is the drawn cell's systematic offset (the asymmetries listed under Layout take part in it; we have not split it among them), and it uses up to 4.6 mV of the 30 mV.
 
-One cmp_offset sample (both cases, 20 transients) takes about 5.5 s on the extracted netlist: the 90 samples above ran in 249 s on two jobs, within the 15 s a sample that the CI budget allows.
+One cmp_offset sample (both cases, 20 transients) takes about 5.5 s on the extracted netlist: the 90 samples above ran in 249 s on two jobs. In the sign-off run of .ci/run on a clean clone (two cores, 1123 s in all), the 30 samples at typical took 4.7 to 7.7 s each, 5.0 s the median, read from the times at which each sample's deck and log were written; that run put cmp_offset_3sigma at 20.5 mV and cmp_offset_samples at 14.6 mV. Both are within the 15 s a sample that the CI budget allows.
