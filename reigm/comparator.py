@@ -40,7 +40,7 @@ CHOICES = {
     "tail_length": 4.0,         # um, tail mirror, as the IBIAS diode it copies
     "switch_length": 0.5,       # um, switches, logic and latch precharge devices
     "strobe_length": 2.0,       # um, the latch's tail, which limits its current
-    "latch_input_length": 0.5,  # um, latch input pair; its offset leads the latch's
+    "latch_input_length": 0.5,  # um, latch input pair only; ML2 and ML3 take LATCH_LENGTHS
     "pair_min_length": 1.0,     # um, shortest preamplifier input device
     "pair_max_fingers": 8,      # fingers of one preamplifier input device
     "capacitor_step": 10e-15,   # F, input capacitors tried from [input] capacitor up
@@ -55,7 +55,9 @@ VDD_OF_CORNER = {"tt": "typical", "ss": "low", "ff": "high"}
 # resistor lengths tried for each load (um), and latch device lengths
 LOAD_LENGTHS = (20, 30, 45, 60, 80, 100, 130, 160, 200, 250, 300)
 # The latch is the one whose offset weights were probed (LATCH_WEIGHTS); a latch
-# of other sizes regenerates differently and would need its own probe.
+# of other sizes regenerates differently and would need its own probe. A
+# latch_input_length other than 0.5 um leaves that probed latch, and the weights
+# are then a rough guide only (doc/reigm.md).
 LATCH_LENGTHS = (0.5,)
 LATCH_FINGERS = (2,)
 # matched pairs take even finger counts, so that each is one ABBA row

@@ -47,7 +47,7 @@ With SEL low the P plate goes to TL and the N plate to TH, so the same cell trip
 
 Each matched pair (M1, ML1, ML2, ML3) has a dummy finger at each end of its row, in the schematic too, with every terminal on its rail. At tt the cell draws 1.01 uA of tail current and about 0.53 uA more as latch and logic charge at 1 MS/s (reigm's prediction; the transient of `reigm verify` measured 5.8e-13 C a conversion), so four comparators take about 6.2 uA of the 7.7 uA budget (6.4 uA at ff).
 
-Two sizes are design choices of sizing/comparator.toml rather than reigm's search: the input capacitor (the search starts at 80 fF, its largest) and the latch input length (2 um). Both come from the offset study of the extracted cell under Layout; with the earlier 50 fF and L = 0.5 um the extracted cell missed cmp_offset_3sigma. reigm's model credits the longer latch input little (its latch offset weights give the PMOS pair 0.73, see doc/reigm.md), so its own search would not pick it.
+Two sizes are design choices of sizing/comparator.toml rather than reigm's search: the input capacitor (the search starts at 80 fF, its largest) and the latch input length (2 um). Both come from the offset study of the extracted cell under Layout; with the earlier 50 fF and L = 0.5 um the extracted cell missed cmp_offset_3sigma. reigm's model predicts no gain from the longer latch input (4.62 mV at tt with L = 2 um against 4.42 mV with 1 um, from its larger gate on the outputs and the PMOS pair's weight of 0.73, see doc/reigm.md), so its own search would not pick it.
 
 ## Layout
 
