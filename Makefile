@@ -18,7 +18,7 @@ TABLES = build/tables/sweep.stamp
 SWEEP_SOURCES = reigm/sweep.py reigm/kit.py reigm/spice.py reigm/templates/sweep.sp.j2 \
 	reigm/templates/mismatch.sp.j2
 
-.PHONY: all setup tables plots sizing netlists layouts extracted signoff test unit clean
+.PHONY: all setup tables plots sizing netlists layouts extracted signoff test unit bench clean
 
 all: tables signoff
 
@@ -89,6 +89,39 @@ unit: setup tables extracted
 	$(PYTHON) -m pytest -q
 
 test: unit signoff
+
+# Timings of reigm with the load they ran at: one sweep into a scratch folder,
+# one sizing of each block, one shell lookup and design lookups from Python.
+# It uses build/tables as they are and is a timing, not a test.
+define LOOKUP_RATE
+import itertools, time
+import numpy as np
+from reigm import lookup, tables
+table = tables.open_table("nfet_g5v0d10v5", "tt")
+points = list(itertools.product(np.linspace(0.55, 3.9, 10), (0.3, 0.6, 1.0, 1.6, 2.4),
+                                (0.0, 0.2, 0.5, 0.9), (6.0, 9.0, 12.0, 15.0)))
+start = time.perf_counter()
+for point in points:
+    lookup.design(table, *point)
+print(f"design lookups from Python: {len(points) / (time.perf_counter() - start):.0f} per s")
+endef
+export LOOKUP_RATE
+
+bench:
+	@scratch=$$(mktemp -d) && trap 'rm -rf "$$scratch"' EXIT && \
+	timed() { label=$$1; shift; start=$$(date +%s%N); \
+		"$$@" > "$$scratch/log" 2>&1 || { cat "$$scratch/log"; exit 1; }; \
+		echo "$$label: $$(( ($$(date +%s%N) - start) / 1000000 )) ms"; } && \
+	echo "load average $$(cut -d' ' -f1-3 /proc/loadavg), $$(nproc) of $$(nproc --all) cores" && \
+	timed "sweep of nfet_g5v0d10v5 tt" $(REIGM) sweep --device nfet_g5v0d10v5 --corner tt \
+		--no-mismatch --out "$$scratch/tables" && \
+	for block in ota comparator; do \
+		timed "size sizing/$$block.toml" $(REIGM) size sizing/$$block.toml \
+			--params "$$scratch/$$block.json" --schematic "$$scratch/$$block.sch" || exit 1; \
+	done && \
+	timed "shell lookup" $(REIGM) lookup nfet_g5v0d10v5 tt --l 1 --vds 1 --gm-id 12 && \
+	$(PYTHON) -c "$$LOOKUP_RATE" && \
+	echo "load average $$(cut -d' ' -f1-3 /proc/loadavg), $$(nproc) of $$(nproc --all) cores"
 
 clean:
 	rm -rf build

@@ -231,3 +231,68 @@ built yet, so the fix column gives the rule that the part will follow.
        repeated with a long P2, including Vin just above +0.75 V and just
        below -0.75 V, and the signed error of largest magnitude is reported.
      - stage_residue settle_pct; not built yet; listed in signoff/pending
+
+Third review
+------------
+
+After the OTA and the comparator were built, the plan was read once more
+against the specification and the measured cells: the new conversion
+timing, the clock generator, the switches, the ladder, the budgets and the CI
+time. The figures come from the cells' documents, the extracted ota_ac logs
+of a clean CI build and hand calculation. Only T1 was checked by a
+simulation, a flip-around run of the extracted OTA at slow_hot_low with ideal
+switches and DAC levels.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 12 30 15
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - T1
+     - At slow_hot_low the extracted OTA has a GBW of 16.9 MHz, so with
+       beta = 0.119 the loop time constant is about 80 ns, not 67 ns. A P2
+       of 412 ns leaves e^(-412/80) = 0.55% of a 1.15 V step, 0.28 to 0.34%
+       of full scale against 0.2%, and takes 0.55% off the residue gain,
+       which with the other terms reaches 1.26% against 1%. The flip-around
+       run left 5.3 mV (0.26% of full scale) after 412 ns and 1.3 to 1.7 mV
+       after 523 ns.
+     - breaks settling and residue_gain at slow_hot_low
+     - P1 ends about 365 ns after the rising edge of CLK, from an internal
+       delay, and P2 lasts 565 ns, at least 500 ns at every corner. The
+       residue gain budget has a settling term of 0.2%.
+     - stage_residue settle_pct and gain at slow_hot_low, and the P2 length
+       row of clock_phases; neither bench is built yet (listed in
+       signoff/pending)
+   * - T2
+     - The plan shrank every delay to two thirds at the fast corner but held
+       the gap from LA to SW against A's decision time at the slow corner
+       (4.6 ns extracted) plus logic plus 3 ns, at least 7.6 ns, while 10 ns
+       times two thirds is 6.7 ns. The row fails at ff with no logic at all.
+     - breaks a gap row of clock_phases
+     - Every gap is held at each corner against that corner's own decision
+       times. The delay cells are biased from IBIAS, so the delays hardly
+       move over the corners, and clock_phases measures them.
+     - the gap rows of clock_phases at every corner; not built yet
+   * - T3
+     - The CI table gave 7.5 minutes to 30 mismatch samples of two benches
+       at 15 s each (that is 15 minutes) and left out the wrong-axis fault's
+       rerun of the agreement test. With the tests at their measured 10
+       minutes on two cores the total reached 60 of 60 minutes.
+     - breaks the CI time limit once the stage benches go in
+     - 60 samples at 10 s or less, every fault command in the CI table, and
+       the tests cut to 4 minutes on two cores with every case kept.
+     - the measured time of a clean .ci/run on two cores and of its tests,
+       given below
+   * - T4
+     - A 1 pF decoupling capacitor on a ladder tap of 96 kOhm has a time
+       constant of 96 ns and keeps about 15 mV of a 20 fC kick at LBCD,
+       where the bare tap (about 40 fF, 4 ns) keeps under a millivolt.
+     - below the bar; no row sees it yet
+     - No tap decoupling. If the transition bench shows a kick, the ladder
+       resistance is lowered or the gap from SW to LBCD grows.
+     - stage_ramp transitions and the kick at LBCD that it prints; not built
+       yet

@@ -151,23 +151,24 @@ def device(model, count, length, role, width=FINGER):
 def size(requirement, folder=tables.DEFAULT_FOLDER):
     """Sizes the comparator and returns its design with predictions at every corner.
 
-    We take the smallest input capacitor, then the least tail current, then the
-    least device area whose offset sigma meets the budget at every corner, and
-    keep the first of those whose decision time and current also fit.
+    We step the input capacitor up from the smallest that keeps its kT/C share, then
+    the tail current, and take the least device area whose offset sigma meets the
+    budget at every corner, keeping the first of those whose decision time and
+    current also fit. A refusal names what the closest candidate misses.
     """
     open_table = Tables(folder)
     choices = requirement["choices"]
-    check_noise(requirement)
+    capacitors = quiet_capacitors(requirement)
     unit = requirement["ibias"] / requirement["ibias_fingers"]
     share = requirement["budget"] / requirement["comparators"]
-    capacitors = []
-    cin = requirement["cin"]
-    while cin <= requirement["cin_max"] * (1 + 1e-9):
-        capacitors.append(cin)
-        cin += choices["capacitor_step"]
-    offsets, tried, refusals = [], [], []
+    tails = range(1, 1 + int(share / unit + 1e-9))
+    if not tails:
+        raise InfeasibleError(f"current budget: no preamplifier fits "
+                              f"{share * 1e6:.2f} uA with a mirror unit of {unit * 1e6:.2f} uA")
+
+    predicted, tried, refusals = [], [], []
     for cin in capacitors:
-        for tail_fingers in range(1, 1 + int(share / unit + 1e-9)):
+        for tail_fingers in tails:
             candidates = []
             for latch_length in LATCH_LENGTHS:
                 for latch_fingers in LATCH_FINGERS:
@@ -183,45 +184,99 @@ def size(requirement, folder=tables.DEFAULT_FOLDER):
                                 except (InfeasibleError, lookup.RangeError) as error:
                                     refusals.append(str(error))
                                     continue
-                                offsets.append(worst["offset_sigma"])
+                                predicted.append((worst, design))
                                 if worst["offset_sigma"] <= (requirement["sigma"] *
                                                              choices["offset_margin"]) and \
                                         worst["least_gain"] >= choices["min_gain"]:
                                     candidates.append((area(design), design))
             for _, design in sorted(candidates, key=lambda item: item[0]):
-                design["predictions"] = {corner: predict(design, corner, open_table)
-                                         for corner in kit.CORNERS}
-                slowest = max(p["decision_time"] for p in design["predictions"].values())
-                current = max(p["current"] for p in design["predictions"].values())
-                tried.append((slowest, current))
-                if slowest <= requirement["decision"] and current <= share:
+                try:
+                    predict_corners(design, open_table)
+                except (InfeasibleError, lookup.RangeError) as error:
+                    refusals.append(str(error))
+                    continue
+                tried.append(design)
+                if not misses(design, share):
                     return design
-    if not offsets and refusals:
+    if not predicted:
         raise InfeasibleError(f"preamplifier: no candidate could be predicted ({refusals[-1]})")
-    if not offsets:
-        raise InfeasibleError(f"current budget: no preamplifier fits "
-                              f"{share * 1e6:.2f} uA with a mirror unit of {unit * 1e6:.2f} uA")
-    if not tried:
-        raise InfeasibleError(f"offset sigma: the best comparator reaches "
-                              f"{min(offsets) * 1e3:.2f} mV with at most "
-                              f"{requirement['cin_max'] * 1e15:.0f} fF and {share * 1e6:.2f} uA, "
-                              f"{requirement['sigma'] * 1e3:.2f} mV allowed and sized to "
-                              f"{choices['offset_margin']:g} of it with a preamplifier gain of "
-                              f"{choices['min_gain']:g} or more")
-    in_time = [current for slowest, current in tried if slowest <= requirement["decision"]]
-    in_budget = [slowest for slowest, current in tried if current <= share]
-    if not in_time:
-        raise InfeasibleError(f"decision time: the fastest comparator within the offset budget "
-                              f"takes {min(slowest for slowest, _ in tried) * 1e9:.2f} ns, "
-                              f"{requirement['decision'] * 1e9:.2f} ns allowed")
-    if not in_budget:
-        raise InfeasibleError(f"current budget: every comparator within the offset budget "
-                              f"needs {min(current for _, current in tried) * 1e6:.2f} uA or "
-                              f"more, {share * 1e6:.2f} uA allowed")
-    raise InfeasibleError(f"decision time and current budget: the comparators that decide "
-                          f"within {requirement['decision'] * 1e9:.2f} ns need "
-                          f"{min(in_time) * 1e6:.2f} uA or more, {share * 1e6:.2f} uA allowed, "
-                          f"and those within the budget take {min(in_budget) * 1e9:.2f} ns or more")
+    raise InfeasibleError(refusal(closest(predicted, tried, share, open_table), share))
+
+
+def predict_corners(design, open_table):
+    design["predictions"] = {corner: predict(design, corner, open_table)
+                             for corner in kit.CORNERS}
+    return design
+
+
+def figures(design, share):
+    """Each requirement of a design predicted at every corner as (requirement, ratio
+    of its worst figure to the limit, text); a ratio above 1 is a miss."""
+    requirement = design["requirement"]
+    choices = requirement["choices"]
+    predictions = design["predictions"].values()
+    allowed = requirement["sigma"] * choices["offset_margin"]
+    noisiest = max(predictions, key=lambda p: p["offset_sigma"])
+    weakest = min(predictions, key=lambda p: p["preamp_gain"])
+    slowest = max(predictions, key=lambda p: p["decision_time"])
+    hungriest = max(predictions, key=lambda p: p["current"])
+    return [
+        ("offset sigma", noisiest["offset_sigma"] / allowed,
+         f"offset sigma {noisiest['offset_sigma'] * 1e3:.2f} mV at {noisiest['corner']} "
+         f"({allowed * 1e3:.2f} mV allowed, {choices['offset_margin']:g} of "
+         f"{requirement['sigma'] * 1e3:.2f} mV)"),
+        ("preamplifier gain", choices["min_gain"] / weakest["preamp_gain"],
+         f"preamplifier gain {weakest['preamp_gain']:.2f} at {weakest['corner']} "
+         f"({choices['min_gain']:g} or more required)"),
+        ("decision time", slowest["decision_time"] / requirement["decision"],
+         f"decision time {slowest['decision_time'] * 1e9:.2f} ns at {slowest['corner']} "
+         f"({requirement['decision'] * 1e9:.2f} ns allowed)"),
+        ("current budget", hungriest["current"] / share,
+         f"current {hungriest['current'] * 1e6:.2f} uA at {hungriest['corner']} "
+         f"({share * 1e6:.2f} uA allowed per comparator)"),
+    ]
+
+
+def misses(design, share):
+    return [figure for figure in figures(design, share) if figure[1] > 1]
+
+
+def closest(predicted, tried, share, open_table):
+    """The candidate closest to meeting every requirement, the one whose largest ratio
+    of a figure to its limit is least (ties go to the earlier in the search).
+
+    Decision time and current are predicted only for the candidates that met the
+    offset sigma and gain. When none did, the closest is picked on those two alone and
+    then predicted in full, so that the refusal names its decision time and current too.
+    """
+    if tried:
+        return min(tried, key=lambda design: max(ratio for _, ratio, _ in
+                                                 figures(design, share)))
+    choices = predicted[0][1]["requirement"]["choices"]
+    allowed = predicted[0][1]["requirement"]["sigma"] * choices["offset_margin"]
+    _, design = min(predicted, key=lambda item: max(item[0]["offset_sigma"] / allowed,
+                                                    choices["min_gain"] / item[0]["least_gain"]))
+    try:
+        return predict_corners(design, open_table)
+    except lookup.RangeError as error:
+        raise InfeasibleError(f"latch: the closest comparator could not be predicted "
+                              f"({error})") from None
+
+
+def refusal(design, share):
+    missed = misses(design, share)
+    names = [name for name, _, _ in missed]
+    texts = [text for _, _, text in missed]
+    pair, resistor = design["devices"]["M1"], design["resistors"]["RL"]
+    described = (f"{design['capacitors']['CIN']['capacitance'] * 1e15:.0f} fF, "
+                 f"tail of {design['devices']['M5']['nf']} mirror units, "
+                 f"input devices of {pair['nf']} fingers at L = {pair['l']:g} um, "
+                 f"loads of {resistor['resistance'] / 1e3:.0f} kOhm")
+    return f"{joined(names)}: the closest comparator ({described}) has {joined(texts)}"
+
+
+def joined(words):
+    return words[0] if len(words) == 1 else ", ".join(words[:-1]) + " and " + words[-1]
 
 
 def area(design):
@@ -233,15 +288,34 @@ def area(design):
     return gates + 2 * resistor["segments"] * resistor["l"] * RESISTOR_WIDTH
 
 
-def check_noise(requirement):
-    """The smallest input capacitor against its kT/C share of the offset budget."""
-    share = requirement["choices"]["noise_share"]
+def kt_noise(capacitance):
+    """Sampled kT/C noise sigma of the differential input at the hottest corner."""
     hot = max(kit.CORNERS.values()) + 273.15
-    noise = math.sqrt(2 * BOLTZMANN * hot / requirement["cin"])
-    if noise > share * requirement["sigma"]:
-        raise InfeasibleError(f"input capacitor: kT/C noise {noise * 1e3:.2f} mV with "
-                              f"{requirement['cin'] * 1e15:.0f} fF is above {share:g} of the "
-                              f"offset budget")
+    return math.sqrt(2 * BOLTZMANN * hot / capacitance)
+
+
+def quiet_capacitors(requirement):
+    """Input capacitors from the smallest to the largest of the range in capacitor_step
+    (the largest always included), less those whose kT/C noise exceeds its share of
+    the random offset budget."""
+    choices = requirement["choices"]
+    smallest, largest = requirement["cin"], requirement["cin_max"]
+    count = int((largest - smallest) / choices["capacitor_step"] + 1e-6)
+    capacitors = [smallest + k * choices["capacitor_step"] for k in range(count + 1)]
+    if largest - capacitors[-1] > 1e-6 * largest:
+        capacitors.append(largest)
+    allowed = choices["noise_share"] * requirement["sigma"]
+    quiet = [capacitance for capacitance in capacitors if kt_noise(capacitance) <= allowed]
+    if not quiet:
+        span = (f"{largest * 1e15:.0f} fF" if len(capacitors) == 1 else
+                f"{largest * 1e15:.0f} fF, the largest of {smallest * 1e15:.0f} to "
+                f"{largest * 1e15:.0f} fF,")
+        needed = 2 * BOLTZMANN * (max(kit.CORNERS.values()) + 273.15) / allowed ** 2
+        raise InfeasibleError(f"input capacitor: kT/C noise {kt_noise(largest) * 1e3:.2f} mV "
+                              f"with {span} is above {choices['noise_share']:g} of the offset "
+                              f"budget ({allowed * 1e3:.2f} mV), which needs "
+                              f"{math.ceil(needed * 1e15):.0f} fF or more")
+    return quiet
 
 
 def build(requirement, tail_fingers, latch_fingers, l1, fingers, load, latch_length, cin):
@@ -391,6 +465,77 @@ def latch_input(folder, corner, vdd, out, l_input, w_input, l_tail, w_tail):
 
 
 @functools.lru_cache(maxsize=None)
+def regeneration_point(folder, corner, vdd, out, l_input, w_input, l_n, w_n, l_p, w_p, l_tail,
+                       w_tail):
+    """The strobed latch balanced with both outputs at one level, each side carrying
+    half the tail current through ML3, ML2 and ML1 in series, as it stands while the
+    regeneration runs. Returns that level, the side current and each device's point."""
+    nfet = tables.open_table(NFET, corner, folder)
+    pfet = tables.open_table(PFET, corner, folder)
+
+    def volts(table, value):
+        return max(0.05, rail(table, value))
+
+    def stack(level):
+        p_point = lookup.at_vgs(pfet, l_p, volts(pfet, vdd - level), 0.0,
+                                volts(pfet, vdd - level))
+        current = w_p * p_point["id_w"]
+        drain = 0.5
+        for _ in range(6):
+            n_point = lookup.corner(nfet, l_n, volts(nfet, level - drain), body(nfet, drain),
+                                    current / w_n)
+            drain = max(level - n_point["vgs"], 0.0)
+        low, high = 0.0, drain
+        for _ in range(16):
+            node = (low + high) / 2
+            i_point = lookup.at_vgs(nfet, l_input, volts(nfet, drain - node), body(nfet, node),
+                                    volts(nfet, out - node))
+            low, high = (node, high) if w_input * i_point["id_w"] > current else (low, node)
+        tail = w_tail * lookup.at_vgs(nfet, l_tail, volts(nfet, node), 0.0,
+                                      rail(nfet, vdd))["id_w"]
+        return tail - 2 * current, {"level": level, "current": current, "drain": drain,
+                                    "tail": node, "ML3": p_point, "ML2": n_point,
+                                    "ML1": i_point}
+
+    # The search starts from the highest level at which the stack's current is inside
+    # the tables, where the tail has current to spare. Below it a lookup out of range
+    # can only mean too much current.
+    low, high = 0.3, vdd - 0.6
+    while True:
+        try:
+            if stack(high)[0] > 0:
+                break
+        except lookup.RangeError:
+            pass
+        high -= 0.1
+        if high <= low:
+            raise InfeasibleError(f"latch: no balanced state of the strobed latch at {corner}")
+    for _ in range(18):
+        level = (low + high) / 2
+        try:
+            excess, _ = stack(level)
+        except lookup.RangeError:
+            excess = -1.0   # more current than the NMOS stack can carry this low
+        low, high = (level, high) if excess < 0 else (low, level)
+    return stack(high)[1]
+
+
+def growth_time(gm_n, gmb_n, gds_n, gm_p, gds_p, gds_input, c_out, c_source):
+    """Time constant of the differential growth of a cross-coupled pair of inverters
+    whose NMOS sources sit on the input devices' channels (gds_input), or None if
+    it does not grow. The state is (output, NMOS source) of one half."""
+    a = (gm_p + gm_n - gds_n - gds_p) / c_out
+    b = (gm_n + gmb_n + gds_n) / c_out
+    c = -(gm_n - gds_n) / c_source
+    d = -(gm_n + gmb_n + gds_n + gds_input) / c_source
+    discriminant = ((a - d) / 2) ** 2 + b * c
+    if discriminant < 0:
+        return None
+    rate = (a + d) / 2 + math.sqrt(discriminant)
+    return 1 / rate if rate > 0 else None
+
+
+@functools.lru_cache(maxsize=None)
 def at_vgs(folder, model, corner, length, vds, vsb, vgs):
     return lookup.at_vgs(tables.open_table(model, corner, folder), length, vds, vsb, vgs)
 
@@ -493,7 +638,8 @@ def latch(design, corner, open_table, vdd, out, gain_to_latch):
     The tail discharges the input pair's drains by one NMOS threshold and the
     outputs by one PMOS threshold; the input difference unbalances that
     discharge, and the cross-coupled inverters then regenerate it to VDD/2. An
-    inverter and the NOR of the SR latch follow.
+    inverter and both NORs of the SR latch follow, because a rising OUT waits for
+    OUTB to fall.
     """
     requirement = design["requirement"]
     devices = design["devices"]
@@ -520,8 +666,6 @@ def latch(design, corner, open_table, vdd, out, gain_to_latch):
              w("ML3") * (p_mid["cdd_w"] + p_mid["cgg_w"]) +
              w("MR") * p_high["cdd_w"] + w("MEQ") * p_high["cdd_w"] +
              w("LN") * n_logic["cgg_w"] + w("LP") * p_logic["cgg_w"])
-    # the tail current builds up from zero as the strobe turns the tail on and the
-    # tail node falls, so over the integration it carries about half its final value
     # The tail node first falls from where the reset left it, about a threshold
     # below the inputs; the tail current then builds up from zero, so over the
     # integration it carries about half its final value.
@@ -529,14 +673,33 @@ def latch(design, corner, open_table, vdd, out, gain_to_latch):
     tail_start = max(out - vtn - node, 0.0)
     integration = (c_tail * tail_start + 2 * (c_drain * vtn + c_out * vtp)) / (current / 2)
     start = input_point["gm_id"] * requirement["input"] * gain_to_latch * vtp
-    tau_regeneration = c_out / (w("ML2") * n_mid["gm_w"] + w("ML3") * p_mid["gm_w"])
-    regeneration = tau_regeneration * math.log(half / max(start, 1e-9))
-    # inverter, then the NOR of the SR latch, each driving about two gates
+    # Regeneration runs in the tail-limited stack, not at VDD/2, and the input devices
+    # in triode degenerate the cross-coupled NMOS. The gate-drain capacitance of both
+    # cross-coupled pairs sits between the outputs, so each output sees it twice more.
+    balance = regeneration_point(folder, corner, vdd, round(out, 2), ll, w("ML1"),
+                                 devices["ML2"]["l"], w("ML2"), devices["ML3"]["l"], w("ML3"),
+                                 lt, w("ML5"))
+    n_cross, p_cross = balance["ML2"], balance["ML3"]
+    c_regeneration = c_out + 2 * (w("ML2") * n_cross["cgd_w"] + w("ML3") * p_cross["cgd_w"])
+    c_source = c_drain + w("ML2") * n_cross["cgs_w"]
+    tau_regeneration = growth_time(
+        w("ML2") * n_cross["gm_w"], w("ML2") * n_cross["gmb_w"], w("ML2") * n_cross["gds_w"],
+        w("ML3") * p_cross["gm_w"], w("ML3") * p_cross["gds_w"],
+        w("ML1") * balance["ML1"]["gds_w"], c_regeneration, c_source)
+    if tau_regeneration is None:
+        raise InfeasibleError(f"latch: the cross-coupled pairs do not regenerate at {corner}")
+    # The leading output reaches VDD/2 once the difference is twice the balance
+    # level's height above VDD/2. A level at or below VDD/2 still counts one time
+    # constant, which the output needs to pass the inverter's threshold.
+    start = max(start, 1e-9)
+    swing = max(2 * (balance["level"] - half), math.e * start)
+    regeneration = tau_regeneration * math.log(swing / start)
+    # inverter, then both NORs of the SR latch, each driving about two gates
     gate_load = 2 * (w("LN") * n_logic["cgg_w"] + w("LP") * p_logic["cgg_w"]) + \
         w("LN") * n_logic["cdd_w"] + w("LP") * p_logic["cdd_w"]
     drive = min(w("LN") * at_vgs(folder, NFET, corner, ls, half, 0.0, rail(nfet, vdd))["id_w"],
                 w("LP") * at_vgs(folder, PFET, corner, ls, half, 0.0, rail(pfet, vdd))["id_w"] / 2)
-    logic = 2 * gate_load * half / drive
+    logic = 3 * gate_load * half / drive
     # the tail node recharges in reset, and the preamplifier outputs recover
     # through their loads from the kick of the latch inputs' Cgs
     charge = vdd * (c_out * (1 + vtp / vdd) + 2 * c_drain + 2 * gate_load) + \
@@ -546,7 +709,8 @@ def latch(design, corner, open_table, vdd, out, gain_to_latch):
     return {"decision_time": integration + regeneration + logic,
             "integration_time": integration, "regeneration_tau": tau_regeneration,
             "regeneration_time": regeneration, "logic_time": logic,
-            "latch_tail_current": current, "latch_charge": charge,
+            "latch_tail_current": current, "regeneration_level": balance["level"],
+            "regeneration_current": balance["current"], "latch_charge": charge,
             "logic_charge": logic_charge,
             "latch_current": (charge + logic_charge) * requirement["rate"]}
 

@@ -1,7 +1,8 @@
 """ngspice runs of a sized comparator against its predictions: preamplifier gain and
 time constant (.op and .ac), decision time and charge (transient), offset (Monte Carlo)."""
+import math
 import statistics
-from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import comparator, kit, spice
@@ -43,6 +44,14 @@ def deck(design, netlist, corner, mode, section=None, seed=None, extracted=False
     requirement = design["requirement"]
     prediction = design["predictions"][corner]
     delay = requirement["plate_to_strobe"] * 1e9
+    conversions = 2 if steady else 1
+
+    # A bisection step ends twice the decision budget after its last strobe, not
+    # at the end of the period: OUT is held by then and the rest is reset.
+    strobe = PLATES_MOVE + lead + delay
+    finish = min(conversions * (PERIOD + lead),
+                 math.ceil((conversions - 1) * (PERIOD + lead) + strobe +
+                           2 * requirement["decision"] * 1e9 + 2))
     return spice.render(
         "comparator_verify.sp.j2", cell=design["name"], mode=mode, corner=corner,
         section=section or corner, seed=seed, temperature=kit.CORNERS[corner],
@@ -53,8 +62,8 @@ def deck(design, netlist, corner, mode, section=None, seed=None, extracted=False
         tail=None if extracted else ("xm5_1" if design["devices"]["M5"]["nf"] > 1 else "xm5"),
         library=kit.fast_library(), netlist=netlist, input=requirement["input"],
         period=PERIOD + lead, p1e=P1E_FALLS + lead, p1=P1_FALLS + lead, sw=PLATES_MOVE + lead,
-        strobe=round(PLATES_MOVE + lead + delay, 3), delay=round(delay, 3), span=SPAN, steps=STEPS,
-        center=center, conversions=2 if steady else 1)
+        strobe=round(strobe, 3), delay=round(delay, 3), span=SPAN, steps=STEPS,
+        center=center, conversions=conversions, finish=finish)
 
 
 def netlist_of(schematic, folder, root="."):
@@ -98,19 +107,35 @@ def trip_point(design, netlist, corner, folder, section, seed=None, steady=False
     return offset
 
 
-def monte_carlo(design, schematic, folder, samples=SAMPLES, jobs=1, root="."):
-    """Trip points of fixed-seed mismatch samples at tt, and the trip point without mismatch."""
+def monte_carlo(design, schematic, folder, samples=SAMPLES, jobs=1, root=".", corner="tt",
+                progress=None):
+    """Trip points of fixed-seed mismatch samples at a corner (its _mm section, temperature
+    and supply), and the trip point without mismatch; progress(done, total) follows the runs."""
+    kit.corner_check(corner)
+    if corner not in design["predictions"]:
+        raise kit.KitError(f"{design['name']} has no predictions at {corner}")
     folder = Path(folder)
     netlist = netlist_of(schematic, folder, root)
     seeds = list(range(FIRST_SEED, FIRST_SEED + samples))
-    runs = [("tt", folder / "nominal", "tt", None)] + \
-        [("tt", folder / f"seed{seed}", "tt_mm", seed) for seed in seeds]
+    runs = [(corner, folder / "nominal", corner, None)] + \
+        [(corner, folder / f"seed{seed}", f"{corner}_mm", seed) for seed in seeds]
+    results = [None] * len(runs)
     if jobs == 1:
-        results = [trip_point(design, netlist, *run) for run in runs]
+        for index, run in enumerate(runs):
+            results[index] = trip_point(design, netlist, *run)
+            if progress:
+                progress(index + 1, len(runs))
     else:
-        with ProcessPoolExecutor(max_workers=jobs) as pool:
-            futures = [pool.submit(trip_point, design, netlist, *run) for run in runs]
-            results = [future.result() for future in futures]
+        from concurrent.futures import as_completed
+
+        # threads are enough: each run waits on its own ngspice process
+        with ThreadPoolExecutor(max_workers=jobs) as pool:
+            futures = {pool.submit(trip_point, design, netlist, *run): index
+                       for index, run in enumerate(runs)}
+            for done, future in enumerate(as_completed(futures), 1):
+                results[futures[future]] = future.result()
+                if progress:
+                    progress(done, len(runs))
     systematic, offsets = results[0], results[1:]
     return {"offsets": offsets, "seeds": seeds, "systematic": systematic,
             "offset_mean": statistics.fmean(offsets),

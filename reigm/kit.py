@@ -14,10 +14,21 @@ DEVICES = {
 # each process at the temperature of its corner in the specification
 CORNERS = {"tt": 27.0, "ss": 85.0, "ff": -40.0}
 
+# lengths that the sizing tries, and the mismatch pairs' lengths
 LENGTHS = (0.5, 0.6, 0.8, 1.0, 1.5, 2.0, 3.0, 4.0)
+# The tables are swept at more lengths than that, because the kit bins the models
+# at 0.6, 0.8, 1, 2 and 4 um and a lookup interpolates only inside a bin, so each
+# bin needs three or more lengths.
+SWEEP_LENGTHS = (0.5, 0.55, 0.6, 0.7, 0.8, 0.9, 1.0, 1.25, 1.5, 1.75, 2.0, 2.5, 3.0, 3.5, 4.0)
 VSB = (0.0, 0.3, 0.6, 1.0, 1.5, 2.0, 2.5)
 VGS = (0.0, 3.3, 0.025)
 VDS = (0.05, 3.3, 0.05)
+
+# columns of the table files
+AXES = ("l", "vsb", "vds", "vgs")
+COLUMNS = ("id_w", "gm_id", "gm_gds", "ft", "gm_w", "gmb_w", "gds_w", "gsub_w",
+           "cgg_w", "cgs_w", "cgd_w", "cdd_w", "vth", "vdsat")
+MISMATCH_COLUMNS = ("l", "pairs", "sigma_mv", "a_vt_mv_um")
 
 # One finger as the layout generators draw it. The kit's Magic generator
 # puts 0.29 um of diffusion on each side of a g5v0d10v5 gate.
@@ -37,7 +48,7 @@ def steps(start, stop, step):
 
 
 def grid():
-    return {"l": np.array(LENGTHS), "vsb": np.array(VSB),
+    return {"l": np.array(SWEEP_LENGTHS), "vsb": np.array(VSB),
             "vds": steps(*VDS), "vgs": steps(*VGS)}
 
 
@@ -72,6 +83,15 @@ def model_library(kit=DEFAULT_KIT):
         raise KitError(f"kit {kit} has no sky130.lib.spice under {root} "
                        f"(installed: {', '.join(installed) or 'none'})")
     return library
+
+
+def spinit(kit=DEFAULT_KIT):
+    """The kit's ngspice start-up file, which signoff's runs read too."""
+    library = model_library(kit)
+    path = library.parent.parent / "ngspice" / "spinit"
+    if not path.is_file():
+        raise KitError(f"kit {kit} has no ngspice start-up file {path}")
+    return path
 
 
 def model_name(device):

@@ -211,11 +211,17 @@ def resistor_segments(resistance):
 
 # sizing
 class Tables:
+    """The tables of one sizing run, each opened once, so every step of the run
+    sees the same table even if the files are rebuilt meanwhile."""
+
     def __init__(self, folder):
         self.folder = folder
+        self.opened = {}
 
     def __call__(self, device, corner):
-        return tables.open_table(device, corner, self.folder)
+        if (device, corner) not in self.opened:
+            self.opened[device, corner] = tables.open_table(device, corner, self.folder)
+        return self.opened[device, corner]
 
 
 def feedback_factor(requirement, cin):
@@ -870,10 +876,24 @@ def write(design, params_path, schematic_path):
 
 
 def write_files(record, params_path, schematic_path, schematic_writer):
+    """Writes the parameter file, schematic and symbol together, or none of them."""
+    import tempfile
+
+    from . import schematic
+
     params_path, schematic_path = Path(params_path), Path(schematic_path)
-    params_path.parent.mkdir(parents=True, exist_ok=True)
-    params_path.write_text(json.dumps(record, indent=1) + "\n")
-    schematic_writer(params_path, schematic_path)
+    symbol_path = schematic_path.with_suffix(".sym")
+    outputs = (params_path, schematic_path, symbol_path)
+    schematic.check_outputs(record["name"], schematic_path, params_path)
+    schematic.check_writable(outputs)
+
+    # The schematic writer reads its parameter file, so all three files are drawn
+    # under their own names in a scratch folder first and placed from there.
+    with tempfile.TemporaryDirectory(prefix="reigm-") as scratch:
+        scratch = Path(scratch)
+        (scratch / params_path.name).write_text(json.dumps(record, indent=1) + "\n")
+        schematic_writer(scratch / params_path.name, scratch / schematic_path.name)
+        schematic.place({path: (scratch / path.name).read_text() for path in outputs})
     return params_path, schematic_path
 
 

@@ -1,5 +1,6 @@
 """xschem schematics, symbols and SPICE subcircuits for cells of kit devices."""
 import math
+import os
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -11,6 +12,10 @@ XSCHEM_HEADER = "v {xschem version=3.4.7 file_version=1.2}"
 
 class SchematicError(ValueError):
     pass
+
+
+class OutputError(RuntimeError):
+    """A file that cannot be written where it was asked for."""
 
 
 @dataclass
@@ -143,11 +148,7 @@ def escape(text):
     return re.sub(r"([\\{}])", r"\\\1", text)
 
 
-def write_schematic(path, cell, ports, instances, notes=()):
-    path = Path(path)
-    if path.stem != cell:
-        raise SchematicError(f"xschem names the subcircuit after the file, "
-                             f"so {path.name} cannot hold cell {cell}")
+def schematic_text(cell, ports, instances, notes=()):
     check_ports(cell, ports)
     check_instances(instances)
     lines = [XSCHEM_HEADER, "G {}", "K {}", "V {}", "S {}", "E {}"]
@@ -181,11 +182,10 @@ def write_schematic(path, cell, ports, instances, notes=()):
     for index, note in enumerate(notes):
         lines.append(f"T {{{escape(note)}}} {DEVICE_ORIGIN[0]} {y + 40 * index} 0 0 0.3 0.3 {{}}")
 
-    path.write_text("\n".join(lines) + "\n")
-    return path
+    return "\n".join(lines) + "\n"
 
 
-def write_symbol(path, cell, ports):
+def symbol_text(cell, ports):
     check_ports(cell, ports)
     left = [name for name, direction in ports if direction == "in"]
     right = [name for name, direction in ports if direction != "in"]
@@ -212,9 +212,16 @@ def write_symbol(path, cell, ports):
     lines += [f"T {{@symname}} -40 {half - 18} 0 0 0.25 0.25 {{}}",
               f"T {{@name}} -40 {-half - 20} 0 0 0.25 0.25 {{}}"]
 
-    path = Path(path)
-    path.write_text("\n".join(lines) + "\n")
-    return path
+    return "\n".join(lines) + "\n"
+
+
+def write_schematic(path, cell, ports, instances, notes=()):
+    check_outputs(cell, path)
+    return place({Path(path): schematic_text(cell, ports, instances, notes)})[0]
+
+
+def write_symbol(path, cell, ports):
+    return place({Path(path): symbol_text(cell, ports)})[0]
 
 
 def device_line(instance):
@@ -234,6 +241,82 @@ def spice_netlist(cell, ports, instances):
     return "\n".join(lines) + "\n"
 
 
+# output files
+def check_outputs(cell, schematic_path, params_path=None):
+    """The names a cell's files must have: xschem names the subcircuit after the
+    schematic, and the layout generators read sizing/CELL.json."""
+    schematic_path = Path(schematic_path)
+    if schematic_path.stem != cell or schematic_path.suffix != ".sch":
+        raise SchematicError(f"xschem names the subcircuit after the file, so schematic "
+                             f"{schematic_path} cannot hold cell {cell}; name it {cell}.sch")
+    if params_path is not None:
+        params_path = Path(params_path)
+        if params_path.stem != cell or params_path.suffix != ".json":
+            raise SchematicError(f"parameter file {params_path} cannot hold cell {cell}; the "
+                                 f"layout generators read it as {cell}.json")
+
+
+def check_writable(paths):
+    """Every path can be written: not a folder, and its nearest existing folder writable."""
+    for path in map(Path, paths):
+        if path.is_dir():
+            raise OutputError(f"{path} is a folder")
+        folder = path.parent
+        while not folder.exists() and folder != folder.parent:
+            folder = folder.parent
+        if not folder.is_dir():
+            raise OutputError(f"{path} cannot be written: {folder} is not a folder")
+        if not os.access(folder, os.W_OK | os.X_OK):
+            raise OutputError(f"{path} cannot be written: {folder} is not writable")
+
+
+def make_folders(paths, created):
+    """Creates the missing parents of paths, listing each in created as it is made."""
+    for path in paths:
+        missing = [folder for folder in (path.parent, *path.parent.parents)
+                   if not folder.exists()]
+        for folder in reversed(missing):
+            folder.mkdir()
+            created.append(folder)
+
+
+def remove_folders(created):
+    for folder in reversed(created):
+        try:
+            folder.rmdir()
+        except OSError:
+            pass
+
+
+def place(files):
+    """Writes {path: text} to temporary names beside each path, then renames them all;
+    a failure before the renames leaves no file and no new folder behind."""
+    files = {Path(path): content for path, content in files.items()}
+    check_writable(files)
+    created, partials = [], []
+    target = None
+    try:
+        make_folders(files, created)
+        for path, content in files.items():
+            target = path
+            partial = path.with_name(f".{path.name}.{os.getpid()}-{os.urandom(4).hex()}.part")
+            with open(partial, "x") as handle:
+                partials.append(partial)
+                handle.write(content)
+        for partial, path in zip(partials, files):
+            target = path
+            os.replace(partial, path)
+    except BaseException as error:
+        for partial in partials:
+            partial.unlink(missing_ok=True)
+        remove_folders(created)
+        if isinstance(error, OSError):
+            raise OutputError(f"{target or error.filename} cannot be written: "
+                              f"{error.strerror or error}") from None
+        raise
+    return list(files)
+
+
 def write_cell(params_path, schematic_path, ports, circuit, error):
     """The schematic and symbol of a parameter file, the one source of schematic and
     layout; error is the exception a parameter file that cannot be read raises."""
@@ -244,11 +327,16 @@ def write_cell(params_path, schematic_path, ports, circuit, error):
         design = json.loads(params_path.read_text())
         for key in ("name", "generator", "devices", "resistors", "capacitors", "dummies"):
             design[key]
-    except (OSError, json.JSONDecodeError, KeyError, TypeError) as problem:
+    except (OSError, json.JSONDecodeError, KeyError, TypeError, UnicodeDecodeError) as problem:
         raise error(f"parameter file {params_path} cannot be read: {problem}") from None
-    schematic_path.parent.mkdir(parents=True, exist_ok=True)
+    check_outputs(design["name"], schematic_path, params_path)
+    try:
+        instances = circuit(design)
+    except (KeyError, TypeError, IndexError) as problem:
+        raise error(f"parameter file {params_path} cannot be read: "
+                    f"{type(problem).__name__} {problem}") from None
     notes = [f"Written by reigm schematic from {params_path.name}, which {design['generator']} "
              f"wrote; do not edit."]
-    write_schematic(schematic_path, design["name"], ports, circuit(design), notes)
-    write_symbol(schematic_path.with_suffix(".sym"), design["name"], ports)
+    place({schematic_path: schematic_text(design["name"], ports, instances, notes),
+           schematic_path.with_suffix(".sym"): symbol_text(design["name"], ports)})
     return schematic_path

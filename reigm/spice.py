@@ -1,10 +1,14 @@
 """Batch ngspice runs, one thread each, in their own folders."""
+import contextlib
 import os
 import re
 import subprocess
+import threading
 from pathlib import Path
 
 from jinja2 import Environment, PackageLoader, StrictUndefined
+
+from . import kit
 
 templates = Environment(loader=PackageLoader("reigm", "templates"),
                         undefined=StrictUndefined, keep_trailing_newline=True,
@@ -13,6 +17,18 @@ templates = Environment(loader=PackageLoader("reigm", "templates"),
 
 class SimulationError(RuntimeError):
     pass
+
+
+# ngspice processes that one Python process may run at once; None for no limit
+slots = None
+
+
+def share(workers):
+    """Lets threads of this process run at most workers ngspice processes at once."""
+    global slots
+    if workers < 1:
+        raise ValueError("ngspice needs one worker or more")
+    slots = threading.BoundedSemaphore(workers)
 
 
 def render(template, **values):
@@ -30,17 +46,22 @@ def version():
     return match.group(0)
 
 
-def run(deck_text, folder, deck="deck.sp", expect=()):
+def run(deck_text, folder, deck="deck.sp", expect=(), kit_name=kit.DEFAULT_KIT):
     """Runs a deck in folder and returns its log; expect lists files it must write."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / deck).write_text(deck_text)
     for name in expect:
         (folder / name).unlink(missing_ok=True)
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
+
+    # The kit's start-up file (ngbehavior hsa) decides how a seed draws mismatch,
+    # so our runs read it as signoff's do, and never one from HOME.
+    (folder / ".spiceinit").write_text(kit.spinit(kit_name).read_text())
+    environment = dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(folder.resolve()))
     try:
-        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, env=environment,
-                                capture_output=True, text=True, stdin=subprocess.DEVNULL)
+        with slots or contextlib.nullcontext():
+            result = subprocess.run(["ngspice", "-b", deck], cwd=folder, env=environment,
+                                    capture_output=True, text=True, stdin=subprocess.DEVNULL)
     except FileNotFoundError:
         raise SimulationError("ngspice is not installed") from None
     log = result.stdout + result.stderr

@@ -1,6 +1,7 @@
 """Device sweeps into per-um tables, and the Pelgrom coefficient."""
 import json
 import math
+import os
 import time
 from pathlib import Path
 
@@ -8,13 +9,11 @@ import numpy as np
 import pandas as pd
 from spicelib import RawRead
 
-from . import kit, spice
+from . import kit, spice, tables
+from .kit import AXES, COLUMNS
 
 PARAMETERS = ("gm", "gds", "gmbs", "cgg", "cgs", "cgd", "cdd",
               "cgso", "cgdo", "capbd", "vth", "vdsat", "isub")
-AXES = ("l", "vsb", "vds", "vgs")
-COLUMNS = ("id_w", "gm_id", "gm_gds", "ft", "gm_w", "gmb_w", "gds_w", "gsub_w",
-           "cgg_w", "cgs_w", "cgd_w", "cdd_w", "vth", "vdsat")
 UNITS = {"l": "um", "vsb": "V", "vds": "V", "vgs": "V", "id_w": "A/um", "gm_id": "1/V",
          "gm_gds": "", "ft": "Hz", "gm_w": "S/um", "gmb_w": "S/um", "gds_w": "S/um",
          "gsub_w": "S/um",
@@ -102,6 +101,40 @@ def table_frame(vectors, device, instances):
     return table.sort_values(list(AXES), ignore_index=True)
 
 
+def write_csv(path, frame, float_format):
+    # pandas formats a float column value by value in Python, 11 s for a table.
+    # One format string per row gives the same text in 3 s.
+    if not all(dtype.kind == "f" for dtype in frame.dtypes):
+        frame.to_csv(path, index=False, float_format=float_format)
+        return
+    row = ",".join([float_format] * len(frame.columns)) + "\n"
+    with open(path, "w") as handle:
+        handle.write(",".join(frame.columns) + "\n")
+        handle.writelines(row % values for values in frame.itertuples(index=False, name=None))
+
+
+def publish(path, frame, float_format, sidecar, cache=False):
+    """Writes a CSV, its sidecar and optionally its .npz cache under part names,
+    checks them as a reader would and only then renames them into place.
+
+    A rename keeps size and modification time, which are what the cache is
+    keyed by, so the cache made from the part files holds for the final ones.
+    """
+    path.parent.mkdir(parents=True, exist_ok=True)
+    part = path.with_name(f"{path.stem}.{os.getpid()}.part.csv")
+    suffixes = (".csv", ".json", ".npz") if cache else (".csv", ".json")
+    try:
+        write_csv(part, frame, float_format)
+        part.with_suffix(".json").write_text(json.dumps(sidecar, indent=1) + "\n")
+        if cache:
+            tables.check(part)
+        for suffix in suffixes:
+            part.with_suffix(suffix).replace(path.with_suffix(suffix))
+    finally:
+        for suffix in suffixes:
+            part.with_suffix(suffix).unlink(missing_ok=True)
+
+
 def sweep_one(device, corner, out, kit_name=kit.DEFAULT_KIT, runs=None):
     """Sweeps one device at one corner and writes its CSV and JSON sidecar."""
     polarity = kit.device_check(device)
@@ -113,31 +146,29 @@ def sweep_one(device, corner, out, kit_name=kit.DEFAULT_KIT, runs=None):
     start = time.monotonic()
 
     instances = [{"name": f"m_{i}_{j}", "l": length, "vsb": vsb, "body": j}
-                 for i, length in enumerate(kit.LENGTHS) for j, vsb in enumerate(kit.VSB)]
+                 for i, length in enumerate(kit.SWEEP_LENGTHS) for j, vsb in enumerate(kit.VSB)]
     deck = spice.render("sweep.sp.j2", model=kit.model_name(device), corner=corner,
                         temperature=temperature, library=library, sign=polarity["sign"],
                         vgs=kit.VGS, vds=kit.VDS, bodies=kit.VSB, instances=instances,
                         width=kit.FINGER_WIDTH, junction=kit.junctions(kit.FINGER_WIDTH),
                         parameters=PARAMETERS, raw="sweep.raw")
-    spice.run(deck, folder, expect=["sweep.raw"])
+    spice.run(deck, folder, expect=["sweep.raw"], kit_name=kit_name)
     table = table_frame(traces(folder / "sweep.raw"), device, instances)
     (folder / "sweep.raw").unlink()
 
-    out.mkdir(parents=True, exist_ok=True)
     path = out / f"{device}_{corner}.csv"
-    table.to_csv(path, index=False, float_format="%.7g")
     sidecar = {
         "generator": "reigm sweep", "device": device, "model": kit.model_name(device),
         "kit": kit_name, "model_library": str(library), "corner": corner,
         "temperature": temperature, "ngspice": spice.version(),
         "finger_width_um": kit.FINGER_WIDTH, "junction": kit.junctions(kit.FINGER_WIDTH),
-        "grid": {"l": list(kit.LENGTHS), "vsb": list(kit.VSB),
+        "grid": {"l": list(kit.SWEEP_LENGTHS), "vsb": list(kit.VSB),
                  "vds": list(kit.VDS), "vgs": list(kit.VGS)},
         "axes": list(AXES), "columns": list(COLUMNS), "units": UNITS,
         "rows": len(table), "magnitudes": polarity["polarity"] == "p",
         "seconds": round(time.monotonic() - start, 1),
     }
-    path.with_suffix(".json").write_text(json.dumps(sidecar, indent=1) + "\n")
+    publish(path, table, "%.7g", sidecar, cache=True)
     return path, sidecar["seconds"]
 
 
@@ -157,7 +188,7 @@ def mismatch_one(device, out, kit_name=kit.DEFAULT_KIT, runs=None,
                         instances=instances, current=MISMATCH_CURRENT,
                         width=kit.FINGER_WIDTH, junction=kit.junctions(kit.FINGER_WIDTH),
                         raw="mismatch.raw")
-    spice.run(deck, folder, expect=["mismatch.raw"])
+    spice.run(deck, folder, expect=["mismatch.raw"], kit_name=kit_name)
     vectors = traces(folder / "mismatch.raw")
     (folder / "mismatch.raw").unlink()
 
@@ -173,8 +204,6 @@ def mismatch_one(device, out, kit_name=kit.DEFAULT_KIT, runs=None,
                      "a_vt_mv_um": sigma * 1e3 * math.sqrt(kit.FINGER_WIDTH * length)})
     table = pd.DataFrame(rows)
     path = out / f"{device}_mismatch.csv"
-    out.mkdir(parents=True, exist_ok=True)
-    table.to_csv(path, index=False, float_format="%.5g")
     sidecar = {"generator": "reigm sweep", "device": device, "kit": kit_name,
                "model_library": str(library), "library_section": "tt_mm",
                "temperature": kit.CORNERS["tt"], "seed": seed, "pairs": pairs,
@@ -184,5 +213,5 @@ def mismatch_one(device, out, kit_name=kit.DEFAULT_KIT, runs=None,
                "definition": "sigma of the VGS difference of a diode-connected pair "
                              "at equal current, times sqrt(W L)",
                "seconds": round(time.monotonic() - start, 1)}
-    path.with_suffix(".json").write_text(json.dumps(sidecar, indent=1) + "\n")
+    publish(path, table, "%.5g", sidecar)
     return path, sidecar["seconds"]

@@ -1,17 +1,16 @@
 """Comparator sizing: predictions against ngspice over the case set."""
 import json
-from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import pytest
 
-from conftest import ROOT, TABLES, agreement_problems, listed_misses
+from conftest import (JOBS, ROOT, TABLES, agreement_of, agreement_problems, listed_misses,
+                      run_cases)
 from reigm import comparator, comparator_verify, kit
 
 CASES = sorted((ROOT / "tests" / "cases" / "comparator").glob("*.toml")) + \
     [ROOT / "sizing" / "comparator.toml"]
 STAGE = ROOT / "sizing" / "comparator.toml"
-JOBS = 2
 
 
 def corners_of(path):
@@ -37,7 +36,7 @@ def size_and_verify(path, folder):
         simulated = comparator_verify.simulate(written, sheet, corner, folder / corner, ROOT)
         rows += [dict(row, case=design["name"], corner=corner)
                  for row in comparator_verify.compare(written, simulated, corner)]
-    monte = comparator_verify.monte_carlo(written, sheet, folder / "mc", root=ROOT)
+    monte = comparator_verify.monte_carlo(written, sheet, folder / "mc", jobs=JOBS, root=ROOT)
     rows += [dict(row, case=design["name"], corner="tt")
              for row in comparator_verify.compare(written, monte, "tt")]
     check = comparator_verify.systematic_check(written, monte)
@@ -46,15 +45,14 @@ def size_and_verify(path, folder):
     return rows
 
 
+def run_agreement(folder):
+    return run_cases(size_and_verify, CASES, folder)
+
+
 @pytest.fixture(scope="session")
-def agreement(tmp_path_factory, table):
+def agreement(table):
     table("nfet_g5v0d10v5")
-    folder = tmp_path_factory.mktemp("comparator_agreement")
-    with ProcessPoolExecutor(max_workers=JOBS) as pool:
-        futures = [pool.submit(size_and_verify, path, folder / path.stem) for path in CASES]
-        rows = [row for future in futures for row in future.result()]
-    return [row for row in rows if "refused" not in row], \
-        [row for row in rows if "refused" in row]
+    return agreement_of(__name__)
 
 
 def tolerance_report(rows, listed):

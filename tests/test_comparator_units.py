@@ -14,6 +14,7 @@ from reigm.verify import printed
 
 STAGE = ROOT / "sizing" / "comparator.toml"
 REFUSED = ROOT / "tests" / "cases" / "comparator" / "infeasible"
+SEARCH = ROOT / "tests" / "cases" / "comparator" / "search"
 INFEASIBLE = {
     "budget_too_small": "current budget",
     "capacitor_too_small": "input capacitor",
@@ -117,11 +118,51 @@ def test_noise_limit_by_hand():
     limit = noise_limit(requirement)
     assert limit == pytest.approx(20.18e-15, rel=1e-3)
 
-    requirement["cin"] = 0.99 * limit
-    with pytest.raises(ota.InfeasibleError, match="^input capacitor"):
-        comparator.check_noise(requirement)
-    requirement["cin"] = 1.01 * limit
-    comparator.check_noise(requirement)
+    requirement["cin"] = requirement["cin_max"] = 0.99 * limit
+    with pytest.raises(ota.InfeasibleError, match="^input capacitor: kT/C noise 0.70 mV"):
+        comparator.quiet_capacitors(requirement)
+    requirement["cin"] = requirement["cin_max"] = 1.01 * limit
+    assert comparator.quiet_capacitors(requirement) == [1.01 * limit]
+
+
+def test_noisy_capacitors_are_skipped():
+    requirement = comparator.read_requirements(SEARCH / "stepped_capacitor.toml")
+    assert noise_limit(requirement) == pytest.approx(61.8e-15, rel=1e-3)
+    assert comparator.quiet_capacitors(requirement) == pytest.approx([70e-15, 80e-15])
+
+    # the largest of the range is tried even off the 10 fF steps
+    requirement["cin_max"] = 65e-15
+    assert comparator.quiet_capacitors(requirement) == pytest.approx([65e-15])
+
+
+def test_search_steps_the_capacitor_up(table):
+    table(NFET)
+    design = comparator.size(comparator.read_requirements(SEARCH / "stepped_capacitor.toml"),
+                             TABLES)
+    assert design["capacitors"]["CIN"]["capacitance"] >= 69.5e-15
+    assert max(p["offset_sigma"] for p in design["predictions"].values()) <= 0.85 * 4e-3
+
+
+def test_range_without_a_quiet_capacitor_is_refused():
+    requirement = comparator.read_requirements(SEARCH / "noisy_range.toml")
+    with pytest.raises(ota.InfeasibleError,
+                       match=r"^input capacitor: kT/C noise 0\.41 mV with 60 fF, the largest of "
+                             r"40 to 60 fF, is above 0\.1 of the offset budget \(0\.40 mV\), "
+                             r"which needs 62 fF or more$"):
+        comparator.size(requirement, TABLES)
+
+
+def test_refusal_names_every_miss(table):
+    table(NFET)
+    requirement = comparator.read_requirements(SEARCH / "offset_and_current.toml")
+    with pytest.raises(ota.InfeasibleError) as refused:
+        comparator.size(requirement, TABLES)
+    message = str(refused.value)
+    assert message.startswith("offset sigma and current budget: the closest comparator ("), message
+    assert re.search(r"offset sigma \d\.\d\d mV at (tt|ss|ff) \(3\.40 mV allowed, 0\.85 of "
+                     r"4\.00 mV\)", message), message
+    assert re.search(r"current \d\.\d\d uA at (tt|ss|ff) \(1\.80 uA allowed per comparator\)",
+                     message), message
 
 
 def slowest(candidate):
@@ -168,6 +209,73 @@ def test_worst_corner_picks_the_largest_offset(monkeypatch, sigmas, gains, worst
     assert picked["corner"] == worst
     assert picked["offset_sigma"] == sigmas[worst]
     assert picked["least_gain"] == least
+
+
+def made_up_design(sigmas, gains=None, decisions=None, currents=None):
+    """A design predicted at tt and ss, with the stepped_capacitor limits: 3.4 mV of
+    offset sigma, a gain of 3, 5 ns and 1.8 uA."""
+    values = {"offset_sigma": sigmas, "preamp_gain": gains or (4.0, 4.0),
+              "decision_time": decisions or (1e-9, 1e-9), "current": currents or (1e-6, 1e-6)}
+    return {"requirement": {"sigma": 4e-3, "decision": 5e-9,
+                            "choices": {"offset_margin": 0.85, "min_gain": 3.0}},
+            "predictions": {corner: {"corner": corner,
+                                     **{key: pair[index] for key, pair in values.items()}}
+                            for index, corner in enumerate(("tt", "ss"))}}
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_misses_take_the_worst_corner(order):
+    def ordered(pair):
+        return tuple(pair[index] for index in order)
+
+    design = made_up_design(ordered((3e-3, 4e-3)), ordered((3.5, 2.5)),
+                            ordered((4e-9, 6e-9)), ordered((1.7e-6, 1.9e-6)))
+    worst = "ss" if order == (0, 1) else "tt"
+    missed = comparator.misses(design, 1.8e-6)
+    assert [name for name, _, _ in missed] == ["offset sigma", "preamplifier gain",
+                                               "decision time", "current budget"]
+    assert [ratio for _, ratio, _ in missed] == pytest.approx([4 / 3.4, 3 / 2.5, 6 / 5, 1.9 / 1.8])
+    assert all(f" at {worst} " in text for _, _, text in missed), missed
+
+
+def test_misses_just_past_each_limit():
+    inside = made_up_design((0.999 * 3.4e-3,) * 2, (1.001 * 3.0,) * 2, (0.999 * 5e-9,) * 2,
+                            (0.999 * 1.8e-6,) * 2)
+    assert comparator.misses(inside, 1.8e-6) == []
+    outside = made_up_design((1.001 * 3.4e-3,) * 2, (0.999 * 3.0,) * 2, (1.001 * 5e-9,) * 2,
+                             (1.001 * 1.8e-6,) * 2)
+    assert len(comparator.misses(outside, 1.8e-6)) == 4
+
+
+@pytest.mark.parametrize("first_closer", [True, False])
+def test_closest_of_the_tried_has_the_least_largest_ratio(first_closer):
+    # one misses the decision time by 10%, the other meets it but misses the current by 20%
+    slow = made_up_design((3e-3, 3e-3), decisions=(5.5e-9, 5e-9))
+    hungry = made_up_design((3e-3, 3e-3), currents=(2.16e-6, 1e-6))
+    tried = [slow, hungry] if first_closer else [hungry, slow]
+    assert comparator.closest([], tried, 1.8e-6, None) is slow
+    assert comparator.refusal(dict(slow, **built_parts()), 1.8e-6).startswith(
+        "decision time: the closest comparator (70 fF, tail of 2 mirror units, input devices "
+        "of 2 fingers at L = 1 um, loads of 400 kOhm) has decision time 5.50 ns at tt "
+        "(5.00 ns allowed)")
+
+
+def built_parts():
+    return {"capacitors": {"CIN": {"capacitance": 70.09e-15}},
+            "devices": {"M1": {"nf": 2, "l": 1.0}, "M5": {"nf": 2}},
+            "resistors": {"RL": {"resistance": 400e3}}}
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_closest_without_a_tried_candidate(monkeypatch, order):
+    # neither met the offset budget and gain: 3.74 mV with a gain of 3 against 3.57 mV
+    # with a gain of 2.7, whose gain ratio of 1.11 is the larger
+    monkeypatch.setattr(comparator, "predict_corners", lambda design, open_table: design)
+    requirement = made_up_design((0, 0))["requirement"]
+    first = ({"offset_sigma": 3.74e-3, "least_gain": 3.0}, {"requirement": requirement, "n": 1})
+    second = ({"offset_sigma": 3.57e-3, "least_gain": 2.7}, {"requirement": requirement, "n": 2})
+    predicted = [(first, second)[index] for index in order]
+    assert comparator.closest(predicted, [], 1.8e-6, None)["n"] == 1
 
 
 @pytest.mark.parametrize("figure, key, tolerance", [
@@ -239,6 +347,33 @@ def test_preamp_gain_by_hand(design, table):
     assert prediction["gm1"] == pytest.approx(gm, rel=0.02)
     assert prediction["preamp_gain"] == pytest.approx(gm * resistance * ro / (resistance + ro),
                                                       rel=0.02)
+
+
+def test_growth_time_by_hand():
+    # with the input devices' channel as a short, the outputs grow at (gm - gds) / C
+    plain = comparator.growth_time(4e-4, 0.0, 1e-5, 2e-4, 1e-5, 1.0, 30e-15, 20e-15)
+    assert plain == pytest.approx(30e-15 / (6e-4 - 2e-5), rel=0.01)
+    degenerated = comparator.growth_time(4e-4, 5e-5, 1e-5, 2e-4, 1e-5, 3e-4, 30e-15, 20e-15)
+    assert degenerated > 1.2 * plain
+    assert comparator.growth_time(1e-6, 0.0, 1e-5, 1e-6, 1e-5, 1.0, 30e-15, 20e-15) is None
+
+
+def test_regeneration_point_balances_the_stack(table):
+    balance = comparator.regeneration_point(str(TABLES), "tt", 3.3, 3.09, 2.0, 4.0, 0.5, 4.0,
+                                            0.5, 4.0, 2.0, 4.0)
+    assert 1.0 < balance["level"] < 2.7
+    tail = 4.0 * lookup.at_vgs(table(NFET), 2.0, max(balance["tail"], 0.05), 0.0, 3.3)["id_w"]
+    assert tail == pytest.approx(2 * balance["current"], rel=0.02)
+    assert 4.0 * balance["ML3"]["id_w"] == pytest.approx(balance["current"], rel=1e-6)
+    assert 4.0 * balance["ML2"]["id_w"] == pytest.approx(balance["current"], rel=0.01)
+
+
+def test_decision_time_counts_its_phases(design):
+    for prediction in design["predictions"].values():
+        assert prediction["decision_time"] == pytest.approx(
+            prediction["integration_time"] + prediction["regeneration_time"] +
+            prediction["logic_time"], rel=1e-9)
+        assert prediction["regeneration_time"] >= prediction["regeneration_tau"]
 
 
 def test_load_resistor_by_hand():
@@ -383,8 +518,12 @@ def test_extracted_decision_runs_about_the_trip_point(monkeypatch, design, tmp_p
     monkeypatch.setattr(spice, "run", run)
     trip, decision = comparator_verify.decision_time(design, tmp_path / "x.spice", "tt", tmp_path)
     assert trip == pytest.approx(-3.5e-3) and decision == pytest.approx(1.2e-9)
-    # the trip point decides in the second of two conversions of the decision run
-    assert "tran 0.1n 400n" in decks[0] and "at=399n" in decks[0]
+    # the trip point decides in the second of two conversions of the decision run,
+    # read after that conversion's strobe and decision budget
+    finish = int(re.search(r"tran 0\.1n (\d+)n", decks[0]).group(1))
+    strobe = 200 + 11 + 160 + design["requirement"]["plate_to_strobe"] * 1e9
+    assert strobe + design["requirement"]["decision"] * 1e9 < finish <= 400
+    assert f"at={finish - 1}n" in decks[0]
     assert "pwl(0 -0.06 201n -0.06 201.1n 0)" in decks[0]
     # 60 mV below the trip point, then 1 mV above it, and no read of a renumbered device
     assert "pwl(0 -0.0635 " in decks[1] and " -0.0025)" in decks[1]
@@ -440,8 +579,22 @@ def test_refused_case_writes_nothing(refusals, name, requirement):
     run, out = refusals[name]
     _, stderr = run.communicate()
     assert run.returncode == 2, stderr
-    assert stderr.startswith(f"reigm: {requirement}:"), stderr
+    assert stderr.startswith("reigm: "), stderr
+    assert requirement in named_requirements(stderr.removeprefix("reigm: ")), stderr
     assert not list(out.glob("*.json"))
+
+
+def named_requirements(message):
+    """The requirements that a refusal names ahead of its first colon."""
+    return re.split(r", | and ", message.split(":")[0])
+
+
+def test_named_requirements():
+    assert named_requirements("offset sigma and current budget: 3.94 mV") == [
+        "offset sigma", "current budget"]
+    assert named_requirements("offset sigma, decision time and current budget: x") == [
+        "offset sigma", "decision time", "current budget"]
+    assert named_requirements("input capacitor: kT/C noise") == ["input capacitor"]
 
 
 @pytest.mark.parametrize("name", ["budget_too_small", "capacitor_too_small"])

@@ -1,10 +1,11 @@
 """Extracted MDAC array against a hand calculation from the drawn sizes."""
 import os
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
+
+from reigm import spice
 
 ROOT = Path(__file__).resolve().parents[1]
 EXTRACTED = ROOT / "build" / "extracted" / "mdac_caps.spice"
@@ -47,13 +48,10 @@ def measure_groups(tmp_path):
         lines.append(f"let c_{group} = imag(i({summing}_{group}))/(2*pi*1e6)")
         lines.append(f'echo "c_{group} = $&c_{group}"')
     lines += [".endc", ".end"]
-    deck = tmp_path / "groups.sp"
-    deck.write_text("\n".join(lines) + "\n")
-    run = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path,
-                         capture_output=True, text=True, timeout=300)
-    values = dict(re.findall(r"^c_(\w+) = ([-+0-9.eE]+)$", run.stdout, re.M))
-    if run.returncode != 0 or set(values) != set(groups):
-        pytest.fail(f"ngspice gave {sorted(values)}; log:\n{run.stdout[-2000:]}{run.stderr[-2000:]}")
+    log = spice.run("\n".join(lines) + "\n", tmp_path, deck="groups.sp")
+    values = dict(re.findall(r"^c_(\w+) = ([-+0-9.eE]+)$", log, re.M))
+    if set(values) != set(groups):
+        pytest.fail(f"ngspice gave {sorted(values)}; log:\n{log[-2000:]}")
     return {group: float(value) for group, value in values.items()}
 
 

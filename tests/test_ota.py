@@ -3,12 +3,11 @@ import json
 import math
 import subprocess
 import sys
-from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import pytest
 
-from conftest import ROOT, TABLES, agreement_problems, listed_misses
+from conftest import ROOT, TABLES, agreement_of, agreement_problems, listed_misses, run_cases
 from reigm import lookup, netlist, ota, schematic, verify
 
 CASES = sorted((ROOT / "tests" / "cases" / "ota").glob("*.toml")) + [ROOT / "sizing" / "ota.toml"]
@@ -19,7 +18,6 @@ INFEASIBLE = {
     "gain_out_of_reach": "DC gain",
     "swing_too_wide": "output swing",
 }
-JOBS = 2
 
 
 def corners_of(path):
@@ -49,15 +47,14 @@ def size_and_verify(path, folder):
     return rows
 
 
+def run_agreement(folder):
+    return run_cases(size_and_verify, CASES, folder)
+
+
 @pytest.fixture(scope="session")
-def agreement(tmp_path_factory, table):
+def agreement(table):
     table("nfet_g5v0d10v5")
-    folder = tmp_path_factory.mktemp("agreement")
-    with ProcessPoolExecutor(max_workers=JOBS) as pool:
-        futures = [pool.submit(size_and_verify, path, folder / path.stem) for path in CASES]
-        rows = [row for future in futures for row in future.result()]
-    return [row for row in rows if "refused" not in row], \
-        [row for row in rows if "refused" in row]
+    return agreement_of(__name__)
 
 
 def tolerance_report(rows, listed):

@@ -94,8 +94,8 @@ let k = 0
 while k < {{ steps }}
   let middle = (low + high)/2
   alter vdiff dc = $&middle
-  tran 0.1n {{ conversions * period }}n 0 0.2n
-  meas tran decided find v(out) at={{ conversions * period - 1 }}n
+  tran 0.1n {{ finish }}n 0 0.2n
+  meas tran decided find v(out) at={{ finish - 1 }}n
   if decided > {{ vdd / 2 }}
     let high = middle
   else

@@ -62,11 +62,11 @@ The stage is not built yet. signoff/pending lists it and whatever of the cells i
 
 | command | what it does |
 |---|---|
-| `reigm sweep` | device tables of nfet_g5v0d10v5 and pfet_g5v0d10v5 at tt, ss and ff, and their Pelgrom coefficients, into build/tables (`make tables`) |
-| `reigm lookup DEVICE CORNER --l L --vds V --vsb V --gm-id X` | one operating point by gm/ID, or by current density with `--id-w` |
+| `reigm sweep` | device tables of nfet_g5v0d10v5 and pfet_g5v0d10v5 at tt, ss and ff, and their Pelgrom coefficients, into build/tables (`make tables`), where they are moved only after every run has passed |
+| `reigm lookup DEVICE CORNER --l L --vds V --vsb V --gm-id X` | one operating point by gm/ID, by current density with `--id-w` or by gate voltage with `--vgs` |
 | `reigm plot` | PNG charts of the tables (`make plots` writes those of doc/reigm.md) |
-| `reigm size REQUIREMENT.toml` | sizes an OTA or a comparator (a file with `block = "comparator"`) and writes its parameter file, xschem schematic and symbol (`make sizing` does the stage's OTA and comparator) |
+| `reigm size REQUIREMENT.toml` | sizes an OTA or a comparator (a file with `block = "comparator"`) and writes its parameter file, xschem schematic and symbol, all named after the cell and written together or not at all (`make sizing` does the stage's OTA and comparator) |
 | `reigm schematic PARAMS.json SCHEMATIC.sch` | the schematic and symbol of a parameter file |
-| `reigm verify PARAMS.json SCHEMATIC.sch --corner tt ss ff` | ngspice runs of the schematic against the predictions: .op and .ac of an OTA; of a comparator also the decision time and a 30-sample offset Monte Carlo (`--samples`, `--jobs`) |
+| `reigm verify PARAMS.json SCHEMATIC.sch --corner tt ss ff` | ngspice runs of the schematic against the predictions: .op and .ac of an OTA; of a comparator also the decision time and a 30-sample offset Monte Carlo at every corner given (`--samples`, `--jobs`) |
 
 doc/reigm.md describes the tables, the lookups and the OTA and comparator sizing, with the stage's OTA and comparator as worked examples.

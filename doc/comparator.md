@@ -47,7 +47,7 @@ With SEL low the P plate goes to TL and the N plate to TH, so the same cell trip
 
 Each matched pair (M1, ML1, ML2, ML3) has a dummy finger at each end of its row, in the schematic too, with every terminal on its rail. At tt the cell draws 1.01 uA of tail current and about 0.53 uA more as latch and logic charge at 1 MS/s (reigm's prediction; the transient of `reigm verify` measured 5.8e-13 C a conversion), so four comparators take about 6.2 uA of the 7.7 uA budget (6.4 uA at ff).
 
-Two sizes are design choices of sizing/comparator.toml rather than reigm's search: the input capacitor (the search starts at 80 fF, its largest) and the latch input length (2 um). Both come from the offset study of the extracted cell under Layout; with the earlier 50 fF and L = 0.5 um the extracted cell missed cmp_offset_3sigma. reigm's model predicts no gain from the longer latch input (4.62 mV at tt with L = 2 um against 4.42 mV with 1 um, from its larger gate on the outputs and the PMOS pair's weight of 0.73, see doc/reigm.md), so its own search would not pick it.
+Two sizes are design choices of sizing/comparator.toml rather than reigm's search: the input capacitor (the search starts at 80 fF, its largest) and the latch input length (2 um). Both come from the offset study of the extracted cell under Layout; with the earlier 50 fF and L = 0.5 um the extracted cell missed cmp_offset_3sigma. reigm's model predicts no gain from the longer latch input (4.68 mV at tt with L = 2 um against 4.49 mV with 1 um, on the present tables, from its larger gate on the outputs and the PMOS pair's weight of 0.73, see doc/reigm.md), so its own search would not pick it.
 
 ## Layout
 
@@ -101,17 +101,17 @@ The figures below come from these runs: reigm's predictions in sizing/comparator
 
 | figure | corner | reigm | schematic | extracted |
 |---|---|---|---|---|
-| offset sigma, A (mV) | typical | 4.62 | 3.71 (reigm verify), 5.43 (signoff sim) | 5.83 |
-| | slow_hot_low | 5.53 | 5.75 | 6.84 |
-| | fast_cold_high | 3.65 | 5.12 | 5.09 |
-| decision time, 1 mV above the trip point (ns) | tt | 1.32 | 1.85 | 3.13 |
-| | ss | 1.90 | 2.66 | 4.62 |
-| | ff | 0.97 | 1.11 | 2.03 |
+| offset sigma, A (mV) | typical | 4.68 | 4.92 (reigm verify), 5.43 (signoff sim) | 5.83 |
+| | slow_hot_low | 5.60 | 5.75 | 6.84 |
+| | fast_cold_high | 3.70 | 5.12 | 5.09 |
+| decision time, 1 mV above the trip point (ns) | tt | 1.64 | 1.85 | 3.13 |
+| | ss | 2.38 | 2.66 | 4.62 |
+| | ff | 1.18 | 1.11 | 2.03 |
 | trip point of the decision run (mV) | tt | 0 | | +4.39 |
 | | ss | 0 | | +5.10 |
 | | ff | 0 | | +4.75 |
 
-reigm predicts the A case, whose plate-to-strobe delay sets the sizing, and leaves the layout's wiring out. The two schematic Monte Carlos of case A at typical differ by more than the 13% scatter of a 30-sample sigma (3.71 against 5.43 mV); they use other libraries (reigm's cut of the kit's tt_mm section, signoff's combined library with its mismatch switch) and so other draws, and we have not found which part accounts for the gap. The decision run decides in the second of two conversions, after a first one 60 mV below, and finds its trip point the same way; on the extracted cell at ss that trip point lies 1.2 mV above the one found from the operating point, because the latch's tail node floats up slowly in reset. The extracted decision times stay within the 5 ns from strobe to OUT; the latch outputs carry 21.6 and 22.0 fF of wiring, which the prediction leaves out.
+reigm predicts the A case, whose plate-to-strobe delay sets the sizing, and leaves the layout's wiring out. The two schematic Monte Carlos of case A at typical use different netlists. reigm verify simulates xschem's simulation netlist, whose devices carry their junction areas and perimeters (ad, as, pd, ps), while signoff's schematic runs use build/netlist/comparator.spice, written for LVS, which has none, so signoff's schematic figures have no junction capacitance (the extracted ones do). Both now read the kit's ngspice start-up file (ngbehavior hsa), so seed N draws the same mismatch in either. We ran reigm's one-conversion bisection (comparator_verify.trip_point, tt_mm, seeds 1 to 30) on both netlists and compared it with `signoff sim signoff/stage.toml cmp_offset --schematic --corner typical --samples 30`. On the LVS netlist every sample's trip point equals signoff's offset_a_mv to 0.05 uV, with a sigma of 5.43 mV. On the simulation netlist the same draws give 4.92 mV, so the junction capacitance takes 9% off the sigma (sample by sample the two differ by up to 1.6 mV, +0.31 mV in the mean). The earlier 3.71 mV came from reigm's runs without the start-up file, whose draws were others. The decision run decides in the second of two conversions, after a first one 60 mV below, and finds its trip point the same way; on the extracted cell at ss that trip point lies 1.2 mV above the one found from the operating point, because the latch's tail node floats up slowly in reset. The extracted decision times stay within the 5 ns from strobe to OUT; the latch outputs carry 21.6 and 22.0 fF of wiring, which the prediction leaves out.
 
 Each case from 30 samples at each corner (`signoff sim`; mean and sigma of the printed values, 3-sigma bound the mean plus or minus three sigma, whichever is larger in magnitude, and worst sample the one of largest magnitude):
 

@@ -16,12 +16,12 @@ Each table is one CSV file in build/tables (nfet_g5v0d10v5_ss.csv, for example) 
 
 | axis | values |
 |---|---|
-| L | 0.5, 0.6, 0.8, 1, 1.5, 2, 3, 4 um |
+| L | 0.5, 0.55, 0.6, 0.7, 0.8, 0.9, 1, 1.25, 1.5, 1.75, 2, 2.5, 3, 3.5, 4 um |
 | VGS | 0 to 3.3 V in 25 mV steps |
 | VDS | 0.05 to 3.3 V in 50 mV steps |
-| VSB | 0, 0.3, 0.6, 1.0, 1.5 V |
+| VSB | 0, 0.3, 0.6, 1.0, 1.5, 2.0, 2.5 V |
 
-All 40 combinations of L and VSB sit in one deck as parallel devices under a nested DC sweep of VGS and VDS, so one table is a single ngspice run. The PMOS is swept with negative voltages and stored as magnitudes (VSG, VSD, VBS).
+All 105 combinations of L and VSB (15 lengths times 7 VSB values) sit in one deck as parallel devices under a nested DC sweep of VGS and VDS, so one table is a single ngspice run. The PMOS is swept with negative voltages and stored as magnitudes (VSG, VSD, VBS).
 
 The device is one finger of 2 um, the width that the layout generators use, with 0.29 um of diffusion on each side (AD = AS = 0.58 um2, PD = PS = 4.58 um), which is what the kit's Magic generator draws for a g5v0d10v5 finger. The width matters because the kit bins its models by finger width (1 to 3 um is one bin) and scales the corner threshold shift with W. A device drawn with another finger width will not match the tables.
 
@@ -42,7 +42,7 @@ Note that ngspice's BSIM4 cgg leaves the overlap capacitances out, so the sweep 
 
 We measure id_w with an ammeter in each drain rather than reading the model's channel current. The two differ only at very low current, where the drain junction leaks about 0.5 pA/um. In our first sweep, which read the channel current, the long NMOS at VSB = 1.5 V showed a gm/ID of 39.4 at 1e-25 A/um, above 1/UT, which no real device does.
 
-One sweep takes about 15 s, and all six tables with both mismatch runs take 58 s on two jobs (`make tables` on this machine).
+One sweep of one table takes 32.5 s on one core with the 15 lengths (`make bench` at a load average of 0.1 on this machine's 8 cores, 2 of them given to the run), against 17 to 18 s with the earlier 8 lengths. `make tables` built all six tables and both mismatch runs in 36 s on six jobs. From the same `make bench`, `reigm size` takes 2.2 s for the stage's OTA and 5.6 s for its comparator, a shell `reigm lookup` 0.31 s, and design lookups from Python run at 4,700 a second; sizing is held up by the lookups (10,359 for the OTA, 24,588 for the comparator, half of the OTA's repeated and answered from a cache).
 
 ## Mismatch
 
@@ -52,10 +52,10 @@ The kit only varies the threshold, by sw_mm_vth0 / sqrt(W L) per device, so the 
 
 | device | sw_mm_vth0 | hand value for a pair | measured, pooled | spread over lengths |
 |---|---|---|---|---|
-| nfet_g5v0d10v5 | 8.2 mV um | 11.6 mV um | 11.7 mV um | 10.8 to 12.9 mV um |
-| pfet_g5v0d10v5 | 12 mV um | 17.0 mV um | 18.2 mV um | 14.6 to 22.0 mV um |
+| nfet_g5v0d10v5 | 8.2 mV um | 11.6 mV um | 11.7 mV um | 9.7 to 13.2 mV um |
+| pfet_g5v0d10v5 | 12 mV um | 17.0 mV um | 17.1 mV um | 14.4 to 20.0 mV um |
 
-The measured values are from `make tables`. With 50 pairs one length's sigma scatters by about 10%, so the spread over lengths is sampling and not a trend.
+The measured values are from `make tables`, whose runs read the kit's ngspice start-up file (ngbehavior hsa) as every reigm run does; without it the same seed drew other samples. With 50 pairs one length's sigma scatters by about 10%, so the spread over lengths is sampling and not a trend.
 
 ## Lookups
 
@@ -63,17 +63,35 @@ A design lookup asks for the operating point at a gm/ID, for a given L, VDS and 
 
 The example below shows why. An NMOS input device sized at gm/ID 16 (L = 1 um, VDS = 0.3 V, VSB = 0) runs at 0.374 uA/um at tt. At ss and 85 C the same current density gives gm/ID 13.5, and a gm/ID of 16 does not exist there at all, since the weak-inversion peak at that bias is 15.4 (test_slow_corner_at_the_typical_current_density).
 
-For each grid point of L, VDS and VSB the lookup works on one curve of the table along VGS, and only on its branch above the weak-inversion peak. The peak is the first maximum of gm/ID met when walking down from the highest VGS. Below it, the curve falls towards the leakage floor and, for some biases, rises again. The PMOS at L = 0.5 um and VDS = 0.15 V is an example, with a peak of 22.2 at 20 pA/um and a second maximum of 24.2 at 2 pA/um, all leakage. A request of gm/ID 23 would be answered there by a naive inversion, with a current density of 0.7 pA/um. reigm refuses it, because it lies above the peak.
+For each grid point of L, VDS and VSB the lookup works on one curve of the table along VGS. A lookup by current density or by VGS has one answer on that curve and is refused only where the current is mostly leakage. We take the curve's own current at VGS = 0 as its leakage, since the channel is off there and what flows is the drain junction's reverse current, and a point is refused where that is more than half of its terminal current. The limit lies at a median of 2.9 pA/um for the NMOS and 2.8 pA/um for the PMOS over the typical table's curves. In the direct runs of test_leakage_limit_edges (L = 1 um, VDS = 1 V, VSB = 0), the body current, which carries the junction's leakage, is 38% of the drain current at the NMOS limit and 50% at the PMOS limit, so the rule errs to the safe side.
 
-Between grid points the lookup interpolates along VGS first (log scale for id_w and gds_w, linear for the rest) and then across the neighbouring L, VSB and VDS grid points. Across L it interpolates in 1/L and across VSB in sqrt(VSB + 0.9 V), the forms that the threshold and the output conductance roughly follow. In a probe run while we wrote the lookup (not kept as a test), plain L and VSB put the current of a corner lookup at L = 1.25 um and VSB = 0.45 V 5% off a direct simulation, and these forms 2% off. The committed tests hold lookups between grid points to 5% in current and gm/ID and 15% in gds.
+A gm/ID has two answers on a curve, because the gm/ID of either device has a maximum in weak inversion. A design lookup keeps the branch above the weak-inversion peak, the first maximum of gm/ID met when walking down from the highest VGS. At tt this peak lies at a median of 27 nA/um for the NMOS (2.2 to 178 nA/um), far above the leakage limit. For example, at L = 4 um, VSB = 0.6 V and VDS = 1.95 V the NMOS carries 0.22 nA/um at VGS = 0.75 V with gm/ID 18.4, and gm/ID rises to 19.6 at 0.975 V before it falls. A corner lookup of 0.22 nA/um returns that point, and in the direct run the body current is 0.7% of its drain current (test_weak_inversion_below_the_peak_is_answered). The PMOS peak lies lower, at a median of 93 pA/um (3.9 to 329 pA/um), and at least 13.9 times above its leakage limit. The PMOS at L = 0.5 um and VDS = 0.15 V is an example, with a peak of 22.2 at 20 pA/um and a leakage limit of 0.15 pA/um. Between grid points the peak is interpolated like any other figure, and a request up to it is answered. A grid point whose own peak lies below the request then sits at its peak.
 
-A request outside the grid, above the peak or beyond the strong-inversion end of the curve is an error that names the axis and its range, for example
+Along VGS the lookup interpolates log id_w on the cubic whose slopes are the table's gm/ID, and log gds_w, gsub_w and the capacitances on straight lines, as it does gm/ID, gmb/gm, vth and vdsat. Between grid points it weights the neighbouring grid points in three coordinates, 1/L, sqrt(VSB + 0.9 V) and VDS, on a parabola over three points in L and VDS and a cubic over four in VSB. The kit bins its models in L at 0.6, 0.8, 1, 2 and 4 um, and the slope of every figure with L jumps at each edge, so only the lengths of the bin that holds L are used. That is why the tables are swept at 15 lengths, three or more in every bin, while the sizing still chooses among 0.5, 0.6, 0.8, 1, 1.5, 2, 3 and 4 um.
+
+test_lookups_between_grid_points_agree_with_direct_runs draws 72 biases (seed 5) between grid values of L, VDS and VSB, six for each device, key (gm/ID, current density, VGS) and corner (tt, ss), and compares every figure with a direct run at the bias that the lookup returns. The direct run measures the channel's gm, gmb and gds as the drain's slopes less the body's, because the tables hold the model's channel values. The table below gives the worst error of each figure over that test's points, from probe runs of its points and direct decks with each lookup, on tables of the earlier 8 lengths (0.5, 0.6, 0.8, 1, 1.5, 2, 3 and 4 um) and on the 15 lengths of the grid above. The earlier lookup answered only 60 of the points, since it refused every point below the peak.
+
+| figure | earlier lookup, 8 lengths | this lookup, 8 lengths | this lookup, 15 lengths |
+|---|---|---|---|
+| id_w | +9.8% | +18.2% | +3.0% |
+| gm_w | -6.9% | +16.8% | +2.7% |
+| gds_w | -14.2% | +24.9% | -3.2% |
+| gmb_w | -6.8% | +15.9% | +2.5% |
+| cgg_w | +4.7% | +1.5% | +0.5% |
+| gm/ID | -9.7% | +8.9% | -3.1% |
+| gm/gds | +15.6% | +10.5% | +3.7% |
+| fT | -8.2% | +16.0% | -2.5% |
+| points outside 2% | 54 of 60 | 40 of 72 | 15 of 72 |
+
+The worst errors on 8 lengths were in weak inversion in the bins from 0.5 to 1 um, where two grid lengths cannot follow the curvature with L (the PMOS at ss, L = 0.553 um, VSB = 1.27 V, 0.46 nA/um is 18% off in current). In a probe run at grid points (the PMOS at L = 2 um and VDS = 2.85 V, the NMOS at L = 0.5 and 2 um and VDS = 3 V) the tables agreed with the same direct runs within 1.3%, so the rest is interpolation. On the 15-length tables that `make tables` builds, the test found 13 of the 72 points outside 2%, the worst 3.7% (gm/gds of the PMOS at tt, L = 3.6 um, VDS = 0.27 V, in the linear region). Each of them stays in the test and is listed by name as a miss:offgrid row of signoff/pending with its figures; the test fails on any other point outside 2% and on a listed point that comes back within it.
+
+A request outside the grid, above the peak, below the leakage limit or beyond the strong-inversion end of the curve is an error that names the axis and its range, for example
 
     gm/ID = 25 /V is above the weak-inversion peak 18.37 /V of nfet_g5v0d10v5 tt at L = 1 um, VDS = 0.35 V, VSB = 0 V
 
 A missing, empty, truncated or garbled table is an error that names the file.
 
-`reigm lookup DEVICE CORNER --l L --vds V --vsb V --gm-id X` (or `--id-w X`) prints one point from the command line.
+`reigm lookup DEVICE CORNER --l L --vds V --vsb V --gm-id X` (or `--id-w X`, or `--vgs X`) prints one point from the command line.
 
 ## Body effect in cascodes
 
@@ -102,9 +120,13 @@ The output resistance of a cascode is ro1 + ro2 + (gm2 + gmb2) ro1 ro2. We check
 |---|---|
 | test_grid_point_against_direct_op | every kind of table figure at one grid point of each device against a lone device in ngspice, gm, gds and gmb by finite differences and Cgg by .ac |
 | test_corner_lookup_between_grid_points, test_design_lookup_between_grid_points | lookups between grid points against a direct run at the bias they return |
+| test_lookups_between_grid_points_agree_with_direct_runs, test_every_device_corner_and_key_was_drawn | the 72 random biases above, every figure within 2% (tests/test_offgrid.py) |
 | test_slow_corner_at_the_typical_current_density | the corner lookup at ss against a direct run at 85 C |
 | test_cascode_resistance_needs_gmb | the cascode output resistance above |
-| test_pmos_leakage_point_is_never_returned | the leakage example above |
+| test_pmos_leakage_point_is_never_returned | the PMOS example above, by gm/ID and by current density |
+| test_weak_inversion_below_the_peak_is_answered | the NMOS example above, by VGS and by current density, against its direct run |
+| test_leakage_limit_edges | a current just inside and just past the leakage limit, and VGS 1 mV either side, of each device, with the body current of the direct run |
+| test_gm_id_request_against_the_interpolated_peak | 0.1% below the interpolated peak answered and checked by a direct run, 0.1% above refused |
 | test_pelgrom_against_kit_parameters | the mismatch table above, pooled, within 10% of the hand value |
 | test_weak_inversion_peak, test_request_just_past_an_edge_fails, test_gm_id_and_current_just_past_the_branch_fail, test_broken_table_fails_naming_the_file, test_nokit_sweep_fails_clearly | the peak finder, the grid edges and broken inputs |
 
@@ -181,13 +203,13 @@ At ss the first estimate of the feedback factor is 0.121, CL,eff is 727 fF and t
 | M1R to M6R | 6, 4, 4, 6, 3, 2 | as the OTA | VBREF half circuit at a quarter of the OTA |
 | MB1, MB2, MB3 | 2, 1, 1 | 4, 4, 1.5 | IBIAS diode, VBP feed, VBP diode |
 
-RT, RN and RP are 627 kOhm, 1.45 MOhm and 762 kOhm. Cc and Cr are 4.85 um squares (50 fF). The replica ratio comes from the output common-mode mismatch budget (doc/ota.md).
+RT, RN and RP are 626 kOhm, 1.45 MOhm and 762 kOhm. Cc and Cr are 4.85 um squares (50 fF). The replica ratio comes from the output common-mode mismatch budget (doc/ota.md).
 
 | corner | gm1 predicted / simulated (uS) | DC gain (dB) | GBW (MHz) | phase margin (deg) | current (uA) |
 |---|---|---|---|---|---|
-| tt | 106.7 / 106.9 | 74.4 / 74.2 | 23.3 / 22.3 | 89.7 / 89.5 | 16.4 / 16.4 |
-| ss | 90.1 / 90.2 | 72.5 / 72.3 | 19.6 / 18.8 | 89.7 / 89.6 | 16.4 / 16.4 |
-| ff | 134.8 / 135.3 | 76.6 / 76.4 | 29.5 / 28.4 | 89.7 / 89.5 | 16.3 / 16.3 |
+| tt | 106.7 / 106.9 | 74.5 / 74.2 | 23.3 / 22.3 | 89.7 / 89.5 | 16.4 / 16.4 |
+| ss | 89.9 / 90.0 | 72.6 / 72.3 | 19.6 / 18.7 | 89.7 / 89.6 | 16.4 / 16.4 |
+| ff | 135.0 / 135.5 | 76.6 / 76.4 | 29.5 / 28.4 | 89.7 / 89.5 | 16.3 / 16.3 |
 
 The simulated current is the VDD current less the 1 uA of IBIAS. The tail node sits at 0.328 to 0.339 V and the cascode node at 0.73 to 0.76 V over the corners, within 1 mV of the predictions, and the output common mode of this bench is 1.650 V against 1.650 V predicted. The non-dominant pole is at 337 MHz at ss against a crossover of 2.4 MHz, so the phase margin is close to 90 degrees everywhere.
 
@@ -208,18 +230,18 @@ test_agreement_within_tolerance sizes every case of tests/cases/ota and the stag
 | tenth_feedback | 1.0 | 0.1 | 500 | 40 |
 | wide_load_half_feedback | 2.0 | 0.5 | 1000 | 40 |
 
-Over the 12 comparisons (ten cases at tt, the stage's OTA also at ss and ff) the errors were as follows, from the run of that test in `make unit` on the tables of `make tables`.
+Over the 12 comparisons (ten cases at tt, the stage's OTA also at ss and ff) the errors were as follows, from a run of the whole test suite on two cores (`taskset -c 0,1 python3 -m pytest -rP`) on the 15-length tables of `make tables`.
 
 | figure | median error | worst error |
 |---|---|---|
-| gm1 | 0.2% | -0.3% (small_load_fast) |
-| DC gain | 2.4% | +6.0% (fast_high_gain) |
-| GBW | 3.9% | +9.3% (fast_high_gain) |
+| gm1 | -0.1% | -0.3% (the stage's OTA at ff) |
+| DC gain | 3.0% | +6.9% (fast_high_gain) |
+| GBW | 4.0% | +9.4% (fast_high_gain) |
 | phase margin | 0.1% | +0.4% (fifth_feedback) |
 
 GBW always comes out high, because CL,eff leaves out the junctions of the CMFB switches and the bottom-plate parasitics of Cc and Cr. That matters most for the smallest load (fast_high_gain, 0.2 pF). Note also that every design but fast_high_gain has a phase margin near 90 degrees, so the phase margin comparison tests the second pole weakly.
 
-The planted fault tests/faults/lut_wrong_axis.patch makes the lookup read its output conductance, body effect and capacitance columns through a wrongly ordered (VSB, VDS) index. The [[fault]] entry lut_wrong_axis runs the agreement test on the patched copy and expects its tolerance report. In a run on a patched copy of the code as it stands with this page, six cases missed their DC gain by 60 to 77% and four could no longer be sized to their gain row, which the test reports as well. The sign-off run of .ci/run catches it.
+The planted fault tests/faults/lut_wrong_axis.patch makes the lookup read its output conductance, body effect and capacitance columns through a wrongly ordered (VSB, VDS) index. The [[fault]] entry lut_wrong_axis runs the agreement test on the patched copy and expects its tolerance report. On a patched copy of the code with the interpolation of the Lookups section, on 8-length tables, large_load_quick missed its DC gain by -30.0% and wide_load_half_feedback by -40.0%. The sign-off run of .ci/run catches it.
 
 ## OTA tests
 
@@ -260,8 +282,8 @@ We first reset the top plates to a fixed level, as the plan had it. With that in
 
 The requirement file gives the offset budget (random sigma and systematic offset), the plate-to-strobe delay, the decision time allowed from strobe to OUT with a given input, the conversion rate, the smallest and largest input capacitor, the input common mode, the supply range, the current budget with the number of comparators that share it, and the IBIAS diode that VBN comes from. reigm then works in this order.
 
-1. The smallest input capacitor must keep sqrt(2 kT/C) at 85 C within a tenth of the offset budget.
-2. For each input capacitor from the smallest up (10 fF steps), each tail of whole mirror units (0.5 uA), each input-pair length and even finger count (one ABBA row) and each load length, reigm predicts the offset sigma at every corner. A candidate must meet 0.85 of the budget at the worst corner and keep a preamplifier gain of 3 or more. The latch is fixed at two fingers for each pair, L = 0.5 um for the cross-coupled pairs and two fingers of L = 2 um for its tail, the latch whose offset weights we have probed (below). The input pair's length is the design choice latch_input_length, 0.5 um unless the requirement file sets it.
+1. The input capacitors are tried from the smallest of the range up, in 10 fF steps, and the largest is always tried. A capacitor whose sqrt(2 kT/C) at 85 C is above a tenth of the random offset budget is skipped, and a range with none left is refused. With 4 mV of sigma, for example, 40 to 60 fF are skipped and the search starts at 70 fF.
+2. For each remaining input capacitor, each tail of whole mirror units (0.5 uA), each input-pair length and even finger count (one ABBA row) and each load length, reigm predicts the offset sigma at every corner. A candidate must meet 0.85 of the budget at the worst corner and keep a preamplifier gain of 3 or more. The latch is fixed at two fingers for each pair, L = 0.5 um for the cross-coupled pairs and two fingers of L = 2 um for its tail, the latch whose offset weights we have probed (below). The input pair's length is the design choice latch_input_length, 0.5 um unless the requirement file sets it.
 3. The candidates with the least input capacitor and then the least tail current are tried in the order of their area (gate area of the matched pairs and the load resistors). The first whose decision time and current (tail plus latch and logic charge at the conversion rate) fit at every corner is taken.
 
 At each corner the prediction follows the tail mirror from the IBIAS diode and solves the pair's operating point with each gate on its own output, out = VDD - R I/2, as the offset storage leaves it. Then
@@ -276,11 +298,21 @@ Cload is each resistor node's parasitic weighted by the square of its fraction o
 
 The latch offset is the input pair's threshold difference plus 0.04 times the cross-coupled NMOS pair's and 0.73 times the PMOS pair's. These weights are not from the tables. We probed an earlier sizing of the stage's comparator with the same latch (M1 of two fingers, 40 fF) at tt, moving delvto of both fingers of one device by plus and minus 5 mV and bisecting the trip point in 14 steps. The trip point moved by 0.320, 0.013 and 0.234 mV per mV for ML1A, ML2A and ML3A. The same probe of the present sizing gave 0.571, 0.191 and -0.133, with plus and minus steps far from equal (ML2A moved by +1.88 and -0.03 mV), and a probe of a latch with four fingers gave 0.541, 0.171 and 0.011. So the weights are a rough model of a regeneration that depends on the whole latch, and the 30-sample Monte Carlo is what we hold the offset prediction to. The offset study of the extracted stage comparator (doc/comparator.md, Layout) points the same way: there, four times the PMOS pair's area left case A's sigma where it was (10.35 and 10.70 mV over the same 30 draws), while twice the input pair's area cut it to 8.36 mV. The weight of 0.73 overstates the PMOS pair of that latch, and reigm credits a longer latch input too little. The latch term is the largest one in every case, so a latch sized by the regeneration time constant, as the plan has it, waits for a latch offset model that holds across sizes.
 
-The decision time is the integration of the latch (the tail node falls from where the reset left it, then the input pair's drains drop by one NMOS threshold and the outputs by one PMOS threshold, with the tail current at half its final value on average), then the regeneration, tau_reg ln(VDD / 2 / dV0) with tau_reg = Cx / (gm,ML2 + gm,ML3) and dV0 the imbalance that the input leaves, then one inverter and the NOR. The latch charge per decision counts the latch nodes, the tail node and the preamplifier outputs' recovery from the latch's kick. The phase logic adds four gate loads a conversion.
+The decision time is the integration of the latch (the tail node falls from where the reset left it, then the input pair's drains drop by one NMOS threshold and the outputs by one PMOS threshold, with the tail current at half its final value on average), then the regeneration, then an inverter and both NORs of the SR latch, because a rising OUT waits for OUTB to fall.
+
+The regeneration is worked out at the balanced state of the strobed latch, where both outputs sit at one level Vbal and each side carries half the tail current through ML3, ML2 and ML1 in series. The input devices are in triode there, and their channel conductance degenerates the cross-coupled NMOS, so tau_reg is the inverse of the larger eigenvalue of the half circuit with two nodes (the output and the NMOS source). The output capacitance Cx counts the gate-drain capacitance of both cross-coupled pairs twice more, because it sits between the two outputs. The imbalance dV0 that the input leaves at the end of the integration then grows until the leading output reaches VDD/2, which takes tau_reg ln(2 (Vbal - VDD/2) / dV0), and at least one time constant when Vbal is at or below VDD/2.
+
+The latch charge per decision counts the latch nodes, the tail node and the preamplifier outputs' recovery from the latch's kick. The phase logic adds four gate loads a conversion.
 
 The [choices] output_wiring and gate_wiring add a layout's wiring capacitance to each preamplifier output and gate. The stage's file leaves them at zero. With the 13.6 and 10.2 fF of the present comparator layout no design meets the stage's budget (doc/comparator.md).
 
-A request that no comparator meets stops with an error that names the requirement (input capacitor, offset sigma, decision time, current budget), and nothing is written. The cases in tests/cases/comparator/infeasible each expect one of these errors.
+A request that no comparator meets stops with an error, and nothing is written. A range without a quiet enough capacitor, and a budget below one mirror unit, are refused before the search with their figures. Otherwise the error names every requirement (offset sigma, preamplifier gain, decision time, current budget) that the closest candidate misses, each with its figure at its worst corner and its limit. The closest candidate is the one whose largest ratio of a figure to its limit is least, the earlier in the search on a tie. Decision time and current are predicted only for the candidates that meet the offset budget and gain, so when none does, the closest is chosen on those two alone and then predicted at every corner. For example, 4 mV of sigma with comparator A's 6.7 ns from plates to strobe and four comparators in 7.2 uA is refused with
+
+    offset sigma and current budget: the closest comparator (80 fF, tail of 3 mirror units,
+    input devices of 2 fingers at L = 1 um, loads of 631 kOhm) has offset sigma 3.94 mV at ss
+    (3.40 mV allowed, 0.85 of 4.00 mV) and current 2.01 uA at ff (1.80 uA allowed per comparator)
+
+The cases in tests/cases/comparator/infeasible each expect one requirement among those named, and those in tests/cases/comparator/search hold the capacitor steps and the refusal above.
 
 `reigm verify PARAMS SCHEMATIC --corner tt ss ff --samples 30` netlists the written schematic with xschem and runs three kinds of ngspice decks on the kit's models. The bench feeds VBN from a two-finger IBIAS diode and puts both taps on the input common mode, as for comparator A.
 
@@ -289,7 +321,7 @@ A request that no comparator meets stops with an error that names the requiremen
 | preamplifier gain, time constant, divider | .op and .ac with P1 high and P1E low, each top plate held at its own output by 10 GOhm | gain and divider at 1 MHz, time constant from the -3 dB point of the gain |
 | tail current | same .op | drain current of M5 |
 | decision time, charge | the trip point by bisection, each step deciding in the second of two conversions of 200 ns after a first 60 mV below it; then a transient of two conversions, 60 mV below the trip point and then 1 mV above it | strobe to OUT at VDD/2 in the second, and the supply charge of the second less the tail current |
-| offset sigma, mean | 30 runs at tt_mm, seeds 1 to 30, one ngspice process each | trip point by 10 bisection steps from plus and minus 60 mV, one conversion a step |
+| offset sigma, mean | 30 runs at each corner's mismatch section (tt_mm, ss_mm, ff_mm), seeds 1 to 30, one ngspice process each | trip point by 10 bisection steps from plus and minus 60 mV, one conversion a step, read at twice the decision time allowed after the strobe |
 | systematic offset | one run at tt | the same bisection without mismatch |
 
 The linear figures must agree within 15%. The decision time and charge come from a large-signal model and the offset sigma from 30 samples (whose sigma scatters by about 13%), so they are held to 30%. The trip point without mismatch must lie within the systematic budget. A bisection that ends at the edge of its range fails. The verify decks use a library of the kit's sections written at run time outside the repository, which includes the kit's files by path but cuts models_fet.spice to the two g5v0d10v5 devices. It loads in 0.06 s instead of 6 s, and a test checks it against the combined library (currents, resistor, capacitor and a tt_mm draw).
@@ -312,22 +344,33 @@ The file sets two choices from the offset study of the extracted cell (doc/compa
 | CINP, CINN | 6.17 um square | | 80 fF |
 | switches, precharge, logic | 1 | 0.5 | |
 
-At tt the preamplifier outputs and gates sit at 3.09 V and the tail node at 1.80 V. The gain is 4.24, the time constant 5.79 ns and the divider 0.829, so 68.3% of the step has settled at the strobe. The predicted offset sigma at tt is 4.62 mV: 4.18 mV from the latch, 1.88 mV from the pair, 0.52 mV from the storage switch's charge and 0.11 mV from the loads. At ss it is 5.53 mV and at ff 3.65 mV. The current is 1.54 uA per comparator (1.01 uA of tail, 0.53 uA of latch and logic charge), 6.2 uA for four.
+At tt the preamplifier outputs and gates sit at 3.09 V and the tail node at 1.80 V. The gain is 4.24, the time constant 5.79 ns and the divider 0.829, so 68.3% of the step has settled at the strobe. The predicted offset sigma at tt is 4.68 mV: 4.21 mV from the latch, 1.98 mV from the pair, 0.52 mV from the storage switch's charge and 0.11 mV from the loads. At ss it is 5.60 mV and at ff 3.70 mV. The current is 1.54 uA per comparator (1.01 uA of tail, 0.53 uA of latch and logic charge), 6.2 uA for four.
 
 By hand, with the kit's own mismatch parameters (sw_mm_vth0 of 8.2 mV um for each nfet_g5v0d10v5 and 12 mV um for each pfet_g5v0d10v5, so 11.6 and 17.0 mV um for a pair) and reigm's gain, settled fraction and divider at tt:
 
 | term | by hand | reigm |
 |---|---|---|
-| pair, 11.6 / sqrt(4) / (1 + 4.24) / 0.683 / 0.829 | 1.96 mV | 1.88 mV (table coefficient 11.15 mV um at L = 1 um) |
-| latch, sqrt((11.6 / sqrt(8))^2 + (0.04 x 8.2)^2 + (0.73 x 12.0)^2) / 4.24 / 0.683 / 0.829 | 4.03 mV | 4.18 mV (table coefficients at L = 2 um for the input pair and 0.5 um for the others) |
+| pair, 11.6 / sqrt(4) / (1 + 4.24) / 0.683 / 0.829 | 1.96 mV | 1.98 mV (table coefficient 11.75 mV um at L = 1 um) |
+| latch, sqrt((11.6 / sqrt(8))^2 + (0.04 x 8.2)^2 + (0.73 x 12.0)^2) / 4.24 / 0.683 / 0.829 | 4.03 mV | 4.21 mV (table coefficients at L = 2 um for the input pair and 0.5 um for the others) |
 | loads, 1.414 x 4.64% / sqrt(0.69 x 130) / 20.7 / 5.24 / 0.683 / 0.829 | 0.11 mV | 0.11 mV |
-| total, with reigm's 0.52 mV of charge injection | 4.51 mV | 4.62 mV |
+| total, with reigm's 0.52 mV of charge injection | 4.51 mV | 4.68 mV |
 
-The 30-sample Monte Carlo of the same design (`reigm verify sizing/comparator.json xschem/comparator.sch --corner tt --samples 30 --jobs 2`) gave a sigma of 3.71 mV, a mean of 0.71 mV and a worst sample of 7.79 mV. Without mismatch the trip point is +0.06 mV. The 30 samples and the run without mismatch took 49 s on two workers. signoff's schematic Monte Carlo of case A at typical gave 5.43 mV (doc/comparator.md, Results), with other libraries and draws.
+The 30-sample Monte Carlo of the same design in the test suite's agreement run (the same decks and seeds as `reigm verify sizing/comparator.json xschem/comparator.sch --corner tt --samples 30`) gave a sigma of 4.92 mV against 4.68 mV predicted. Without mismatch the trip point is +0.06 mV. These runs read the kit's ngspice start-up file, as signoff's do, so seed N draws what signoff's sample N draws for the same netlist. reigm simulates xschem's simulation netlist, whose devices carry their junction areas, while signoff's schematic runs use the netlist written for LVS, which has none. On that netlist reigm's bisection gave signoff's own 5.43 mV, every sample equal to signoff sim's (doc/comparator.md, Results), so the 10% between the two is the junction capacitance. The earlier figure of 3.71 mV came from runs without the start-up file, whose draws were other samples.
+
+The predicted decision time is 1.64 ns at tt, 2.38 ns at ss and 1.18 ns at ff, within the 5 ns. An earlier latch model came out short in every agreement case, by 16.7% in the median and 28.7% at worst (this design at tt and ss). We found where by comparing its phases with the node waveforms of ngspice's decision run of this design at tt, which we reran with the decision deck of comparator_verify and a 2 ps step through reigm.spice.run (a design study run, not kept as a test). The phases end where the model's do.
+
+| phase, ends when | ngspice (ns) | earlier model (ns) | present model (ns) |
+|---|---|---|---|
+| integration, outputs at VDD minus the PMOS threshold (2.42 V) | 0.69 | 0.76 | 0.76 |
+| regeneration, leading output at VDD/2 | 0.61 | 0.23 | 0.38 |
+| logic, OUT at VDD/2 | 0.57 | 0.33 | 0.50 |
+| strobe to OUT | 1.88 | 1.32 | 1.64 |
+
+The earlier model took the gm of both cross-coupled pairs at VGS = VDS = VDD/2, 0.75 mS, for a regeneration time constant of 36 ps. In ngspice the difference between the outputs grows by 2.0 to 2.4 times per 100 ps once both pairs conduct, a time constant of 115 to 145 ps, because the tail limits the current and the input devices, in triode at L = 2 um, degenerate the NMOS pair. The present model puts the balance at 1.76 V with 72 uA a side and finds 88 ps. The logic path to a rising OUT has three gates (I5, G4 and G3 took 0.33, 0.05 and 0.19 ns), where the earlier model counted two. The strobe edge kicks the outputs to 3.67 V and the drains to 3.97 V through the precharge devices before they fall. The integration leaves that out and still comes out 10% long, and the schematic has no wiring. So the optimism was in the model, and the run's decision time of 1.85 ns (1.88 ns above, with the finer step) is now predicted 11.5% short. For relaxed_offset, whose latch input is 0.5 um long, ngspice gave 0.32, 0.25 and 0.46 ns for the three phases, and the present model gives 0.33, 0.20 and 0.50 ns. Over the eight decision-time comparisons of the agreement cases (one comparator_verify.simulate run per case and corner, with designs that both models choose alike), the median error went from -16.7% to -3.1% and the worst from -28.7% to -13.8% (low_supply_fast_decision).
 
 ## Comparator agreement
 
-test_agreement_within_tolerance of tests/test_comparator.py sizes every case of tests/cases/comparator and the stage's comparator, writes each, runs the linear and transient figures at tt (the stage's comparator also at ss and ff) and the 30-sample Monte Carlo at tt, and compares them as above. A figure that misses would stay in and be listed as a miss:comparator-agreement:CASE:CORNER:FIGURE row of signoff/pending.
+test_agreement_within_tolerance of tests/test_comparator.py sizes every case of tests/cases/comparator and the stage's comparator, writes each, runs the linear and transient figures at tt (the stage's comparator also at ss and ff) and the 30-sample Monte Carlo at tt, and compares them as above. A figure that misses stays in and is listed as a miss:comparator-agreement:CASE:CORNER:FIGURE row of signoff/pending. The test suite starts this run and the OTA's in background threads before its first test, and every ngspice run of the process waits for one of as many slots as the process has cores, so the two cores of CI stay busy while the other tests run.
 
 | case | offset sigma (mV) | plate to strobe (ns) | decision (ns) | comparators in 7.7 uA | other |
 |---|---|---|---|---|---|
@@ -338,32 +381,34 @@ test_agreement_within_tolerance of tests/test_comparator.py sizes every case of 
 | two_comparators | 5 | 4 | 5 | 2 | |
 | low_supply_fast_decision | 7 | 6.7 | 2 | 4 | supply 2.8 to 3.3 V |
 
-Over the 8 comparisons of the linear and transient figures (six cases at tt, the stage's comparator also at ss and ff) and the 6 Monte Carlo runs, the errors were as follows, from a run of the test's size_and_verify over every case on the tables of `make tables` (the same cases, decks and seeds as tests/test_comparator.py, rows dumped to a file).
+Over the 8 comparisons of the linear and transient figures (six cases at tt, the stage's comparator also at ss and ff) and the 6 Monte Carlo runs, the errors were as follows, from a run of the whole test suite on two cores (`taskset -c 0,1 python3 -m pytest -rP`) on the 15-length tables of `make tables`.
 
 | figure | allowed | comparisons | median error | worst error |
 |---|---|---|---|---|
-| preamplifier gain | 15% | 8 | +0.2% | +0.2% (low_supply_fast_decision) |
-| preamplifier time constant | 15% | 8 | -2.7% | -25.6% (comparator at ff) |
-| input divider | 15% | 8 | 0.0% | under 0.1% |
+| preamplifier gain | 15% | 8 | +0.2% | +0.4% (relaxed_offset) |
+| preamplifier time constant | 15% | 8 | -3.2% | -25.6% (comparator at ff) |
+| input divider | 15% | 8 | 0.0% | -0.1% (relaxed_offset) |
 | tail current | 15% | 8 | 0.0% | under 0.1% |
-| decision time | 30% | 8 | -16.3% | -28.7% (comparator at tt and ss) |
-| charge per conversion | 30% | 8 | -3.8% | -8.6% (comparator at tt) |
-| offset sigma | 30% | 6 | +18.7% | +44.3% (two_comparators) |
+| decision time | 30% | 8 | -3.3% | -13.8% (low_supply_fast_decision) |
+| charge per conversion | 30% | 8 | -3.5% | -8.6% (comparator at tt) |
+| offset sigma | 30% | 6 | +22.0% | +59.1% (tight_offset) |
 
 | case | preamplifier gain at tt | offset sigma predicted (mV) | 30 samples (mV) | error |
 |---|---|---|---|---|
-| comparator (the stage) | 4.24 | 4.62 | 3.71 | +24.6% |
-| relaxed_offset | 4.16 | 5.88 | 5.33 | +10.3% |
-| short_delay | 4.74 | 4.99 | 4.51 | +10.7% |
-| low_supply_fast_decision | 5.13 | 5.03 | 4.46 | +12.7% |
-| tight_offset | 6.43 | 3.50 | 2.74 | +27.8% |
-| two_comparators | 8.38 | 3.45 | 2.39 | +44.3% |
+| comparator (the stage) | 4.24 | 4.68 | 4.92 | -4.9% |
+| relaxed_offset | 4.15 | 5.93 | 5.17 | +14.8% |
+| short_delay | 6.11 | 4.94 | 3.47 | +42.4% |
+| low_supply_fast_decision | 6.36 | 4.98 | 4.58 | +8.5% |
+| tight_offset | 7.97 | 3.45 | 2.17 | +59.1% |
+| two_comparators | 8.39 | 3.64 | 2.81 | +29.2% |
 
-two_comparators misses the 30% on its offset sigma and is listed as miss:comparator-agreement:two_comparators:tt:offset_sigma. Every offset prediction is high, and the error grows with the preamplifier gain. The latch term is the largest in each of them, and its weights come from the probe described above, so we read this as the latch offset depending on the preamplifier's output level (two_comparators runs a 3 uA tail, so its outputs sit lowest and its latch inputs in the weakest inversion). The stage's comparator, with its latch input at L = 2 um, comes out 24.6% high, in line with the extracted study, where the input pair's area counts more than the weights give. The prediction errs on the safe side for sizing. Every trip point without mismatch lay within 1.0 mV of zero.
+short_delay and tight_offset miss the 30% on their offset sigma and are listed as miss:comparator-agreement:short_delay:tt:offset_sigma and miss:comparator-agreement:tight_offset:tt:offset_sigma. Before our runs read the kit's start-up file, the same seeds drew other samples, and two_comparators missed (+44.3%) while short_delay and tight_offset agreed (+10.7% and +27.8%), so a 30-sample sigma moves by 20 to 30% between draws and the listed cases follow the draws as much as the model. What holds across both draws is that every offset prediction but the stage's is high, and that the error grows with the preamplifier gain. The latch term is the largest in each of them, and its weights come from the probe described above, so we read this as the latch offset depending on the preamplifier's output level. The stage's comparator, with its latch input at L = 2 um, now comes out 4.9% low. The prediction errs on the safe side for sizing in every other case. Every trip point without mismatch lay within 0.5 mV of zero.
 
-The stage's comparator misses the 15% on its preamplifier time constant at ff (5.66 ns predicted, 7.61 ns from the .ac run) and is listed as miss:comparator-agreement:comparator:ff:preamp_tau. In the .op the latch input sits at VGS = 0.90 V at tt and 1.08 V at ff, near its threshold, while reigm reads its gate capacitance at VGS = 0; at L = 2 um that gate is a larger part of the output's load, and the gap is -11.1% at tt and -5.3% at ss.
+The stage's comparator misses the 15% on its preamplifier time constant at ff (5.66 ns predicted, 7.61 ns from the .ac run) and is listed as miss:comparator-agreement:comparator:ff:preamp_tau. In the .op the latch input sits at VGS = 0.90 V at tt and 1.08 V at ff, near its threshold, while reigm reads its gate capacitance at VGS = 0; at L = 2 um that gate is a larger part of the output's load, and the gap is -11.1% at tt and -5.4% at ss.
 
-The decision time comes out short everywhere, by 11.7% to 28.7%. The decision run now finds the trip point in the second of two conversions, after a first one 60 mV below, as its own transient runs: on the stage's extracted cell a trip point found from the operating point lay 1.2 mV below the one that the second conversion sees, so that 1 mV above it did not flip the latch. relaxed_offset agrees at -11.7%; it missed by -31.1% while the trip point came from the operating point.
+The decision time now agrees within 13.8% in every case (Worked example above). The decision run finds the trip point in the second of two conversions, after a first one 60 mV below, as its own transient runs: on the stage's extracted cell a trip point found from the operating point lay 1.2 mV below the one that the second conversion sees, so that 1 mV above it did not flip the latch.
+
+The bisection's transients keep a step limit of 0.2 ns. We reran seed 3 of the stage's comparator with other limits: 0.1 and 0.05 ns gave the same trip point (-0.64 mV), while 0.3, 0.4 and 0.5 ns gave -3.2, -5.8 and +8.5 mV, so a coarser step is not a shortcut. Ending each step at twice the decision time allowed after the strobe (30 ns for the stage, against the 40 ns period) left the trip points of 10 seeds of the stage's comparator and of short_delay unchanged and took a quarter off each sample's time (design study runs, not kept as tests).
 
 ## Comparator tests
 
@@ -371,4 +416,4 @@ The decision time comes out short everywhere, by 11.7% to 28.7%. The decision ru
 |---|---|
 | test_agreement_within_tolerance, test_every_case_and_figure_was_compared, test_listed_misses_still_miss | the agreement above |
 | test_committed_stage_outputs_are_current | sizing/comparator.json and xschem/comparator.sch against a fresh `reigm size` |
-| tests/test_comparator_units.py | broken and missing requirement files, the infeasible cases (each names its requirement and writes nothing), the kT/C, decision-time and current limits just past their edges, worst-corner and tolerance picks in both orders, hand calculations of the capacitor, pair offset term, preamplifier gain and load resistor, the fast library against the combined one, the bisection's edge and missing result, and one instance per finger |
+| tests/test_comparator_units.py | broken and missing requirement files, the infeasible cases (each names its requirement and writes nothing), the capacitor steps past noisy capacitors and the largest of a range, a range without a quiet capacitor, a refusal naming two misses with their figures, the closest candidate and the worst corner of each miss in both orders, the kT/C, offset, gain, decision-time and current limits just past their edges, worst-corner and tolerance picks in both orders, hand calculations of the capacitor, pair offset term, preamplifier gain and load resistor, the fast library against the combined one, the bisection's edge and missing result, and one instance per finger |
