@@ -285,8 +285,13 @@ switches and DAC levels.
      - breaks the CI time limit once the stage benches go in
      - 60 samples at 10 s or less, every fault command in the CI table, and
        the tests cut to 4 minutes on two cores with every case kept.
-     - the measured time of a clean .ci/run on two cores and of its tests,
-       given below
+     - the measured time of a clean .ci/run on two cores and of its
+       tests. After the repairs of the third review the tests took 444 s
+       and the whole .ci/run 957 s (a clean clone, CI=true, empty HOME,
+       cores 0 and 1). The tests are still over their 4 minutes, because the
+       comparator agreement runs 186 Monte Carlo bisections of about 2.2 s
+       and 8 two-conversion trip points of about 14 s with every case kept;
+       the row plan:tests-time of signoff/pending holds it open
    * - T4
      - A 1 pF decoupling capacitor on a ladder tap of 96 kOhm has a time
        constant of 96 ns and keeps about 15 mV of a 20 fC kick at LBCD,

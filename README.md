@@ -69,4 +69,6 @@ The stage is not built yet. signoff/pending lists it and whatever of the cells i
 | `reigm schematic PARAMS.json SCHEMATIC.sch` | the schematic and symbol of a parameter file |
 | `reigm verify PARAMS.json SCHEMATIC.sch --corner tt ss ff` | ngspice runs of the schematic against the predictions: .op and .ac of an OTA; of a comparator also the decision time and a 30-sample offset Monte Carlo at every corner given (`--samples`, `--jobs`) |
 
+Every ngspice run of reigm reads the kit's start-up file (libs.tech/ngspice/spinit), as signoff's runs do, so a seed draws the same mismatch in both. `make bench` prints the time of one sweep, of each sizing and of a shell lookup, and the lookups a second from Python, with the machine's load.
+
 doc/reigm.md describes the tables, the lookups and the OTA and comparator sizing, with the stage's OTA and comparator as worked examples.
