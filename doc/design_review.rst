@@ -291,7 +291,7 @@ switches and DAC levels.
        cores 0 and 1). The tests are still over their 4 minutes, because the
        comparator agreement runs 186 Monte Carlo bisections of about 2.2 s
        and 8 two-conversion trip points of about 14 s with every case kept;
-       the row plan:tests-time of signoff/pending holds it open
+       the row miss:plan:tests-time of signoff/pending holds it open
    * - T4
      - A 1 pF decoupling capacitor on a ladder tap of 96 kOhm has a time
        constant of 96 ns and keeps about 15 mV of a 20 fC kick at LBCD,
