@@ -9,7 +9,7 @@ XSCHEM = xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set lvs_netlist 1'
 JOBS ?= 2
 REIGM = $(PYTHON) -m reigm
 
-CELLS = mdac_caps ref_ladder ota comparator
+CELLS = mdac_caps ref_ladder ota comparator encoder clock
 NETLISTS = $(CELLS:%=build/netlist/%.spice)
 LAYOUTS = $(CELLS:%=build/gds/%.gds)
 EXTRACTED = $(CELLS:%=build/extracted/%.spice)
@@ -56,6 +56,11 @@ xschem/ota.sch: sizing/ota.json | setup
 xschem/comparator.sch: sizing/comparator.json | setup
 	$(REIGM) schematic $< $@
 
+# logic cells: a hand-written description script generates the schematic, the
+# symbol and the layout record, all committed
+xschem/%.sch xschem/%.sym layout/%.json: xschem/%_cell.py xschem/logic.py
+	$(PYTHON) $<
+
 netlists: $(NETLISTS)
 
 build/netlist/%.spice: xschem/%.sch xschem/xschemrc | setup
@@ -68,6 +73,10 @@ layouts: $(LAYOUTS)
 build/gds/ota.gds: sizing/ota.json
 
 build/gds/comparator.gds: sizing/comparator.json
+
+build/gds/encoder.gds: layout/encoder.json layout/logic.tcl
+
+build/gds/clock.gds: layout/clock.json layout/logic.tcl
 
 build/gds/%.gds: layout/%.tcl layout/common.tcl
 	mkdir -p build/gds build/layout

@@ -264,8 +264,9 @@ switches and DAC levels.
      - P1 ends about 365 ns after the rising edge of CLK, from an internal
        delay, and P2 lasts 565 ns, at least 500 ns at every corner. The
        residue gain budget has a settling term of 0.2%.
-     - stage_residue settle_pct and gain at slow_hot_low, and the P2 length
-       row of clock_phases; neither bench is built yet (listed in
+     - the rows clock_p2_length and clock_p2_length_duty of clock_phases,
+       at every corner on the extracted clock generator; stage_residue
+       settle_pct and gain at slow_hot_low are not built yet (listed in
        signoff/pending)
    * - T2
      - The plan shrank every delay to two thirds at the fast corner but held
@@ -276,7 +277,11 @@ switches and DAC levels.
      - Every gap is held at each corner against that corner's own decision
        times. The delay cells are biased from IBIAS, so the delays hardly
        move over the corners, and clock_phases measures them.
-     - the gap rows of clock_phases at every corner; not built yet
+     - the gap rows of clock_phases (clock_p1e_before_p1 to
+       clock_p2_before_p1) at every corner on the extracted clock generator.
+       The measured delays move more than the plan said, since the wiring
+       and the devices load them more than a MIM would (the clock
+       generator's document, Plan and measurement)
    * - T3
      - The CI table gave 7.5 minutes to 30 mismatch samples of two benches
        at 15 s each (that is 15 minutes) and left out the wrong-axis fault's

@@ -55,6 +55,8 @@ The specification (signoff/stage.limits.toml) is a locked copy, and signoff comp
 | ref_ladder | res_xhigh_po ladder, eight segments between REFP and REFN with taps T1 to T7 | doc/ref_ladder.md |
 | ota | telescopic cascode OTA with split tail, replica bias and SC CMFB, sized by reigm from sizing/ota.toml | doc/ota.md |
 | comparator | switched-capacitor input with offset storage, resistively loaded preamplifier, StrongARM and SR latch, sized by reigm from sizing/comparator.toml | doc/comparator.md |
+| encoder | static CMOS, D2 = A, D1 = MAJ(B, C, D) and D0 = B xor C xor D from a mirror full adder, from xschem/encoder_cell.py | doc/encoder.md |
+| clock | the phases of one conversion from the rising edge of CLK: a sample timer and current-starved delay cells biased from VBN, from xschem/clock_cell.py | doc/clock.md |
 
 The stage is not built yet. signoff/pending lists it and whatever of the cells is still open.
 
