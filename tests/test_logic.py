@@ -8,6 +8,8 @@ from pathlib import Path
 
 import pytest
 
+from reigm.schematic import OutputError
+
 ROOT = Path(__file__).resolve().parents[1]
 spec = importlib.util.spec_from_file_location("logic", ROOT / "xschem" / "logic.py")
 logic = importlib.util.module_from_spec(spec)
@@ -109,8 +111,8 @@ def test_refused_write_leaves_no_file(tmp_path):
         cell.write(tmp_path)
     assert list(tmp_path.rglob("*")) == []
 
-    # a layout folder that can't be made stops the schematic and symbol too
+    # a layout folder that can't be made stops the schematic and symbol too, before any folder
     (tmp_path / "layout").write_text("")
-    with pytest.raises(OSError):
+    with pytest.raises(OutputError, match="layout is not a folder"):
         tiny().write(tmp_path)
-    assert sorted(path.name for path in tmp_path.rglob("*")) == ["layout", "xschem"]
+    assert sorted(path.name for path in tmp_path.rglob("*")) == ["layout"]

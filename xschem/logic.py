@@ -1,13 +1,11 @@
 """Thick-oxide CMOS logic cells, described once for their schematic, symbol and layout."""
 import json
 import math
-import os
 import re
 import sys
-import tempfile
 from pathlib import Path
 
-from reigm.schematic import XSCHEM_HEADER, symbol_text
+from reigm.schematic import XSCHEM_HEADER, place, symbol_text
 
 MODELS = {"nmos": "nfet_g5v0d10v5", "pmos": "pfet_g5v0d10v5"}
 BODIES = {"nmos": "VSS", "pmos": "VDD"}
@@ -295,25 +293,6 @@ class Cell:
                  folder / "layout" / f"{self.name}.json": self.layout()}
         place(texts)
         return list(texts)
-
-
-def place(texts):
-    """Writes every file to a temporary name beside it first, and renames them
-    only once all are written."""
-    temporary = {}
-    try:
-        for path, text in texts.items():
-            path.parent.mkdir(parents=True, exist_ok=True)
-            handle, name = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.")
-            temporary[path] = Path(name)
-            with os.fdopen(handle, "w") as stream:
-                stream.write(text)
-            os.chmod(name, 0o644)
-        for path, name in temporary.items():
-            os.replace(name, path)
-    finally:
-        for name in temporary.values():
-            name.unlink(missing_ok=True)
 
 
 def script_name():
