@@ -1,6 +1,7 @@
 Clock generator phases: gaps, P2 length, complement skew and supply current over one conversion
-* The generator settles from any start-up state within one conversion, so we
-* judge the second one, from the CLK edge at 1050 ns to the next at 2050 ns.
+* The first conversion starts from the state that the operating point leaves,
+* so we judge the second one, from the CLK edge at 1050 ns to the next at
+* 2050 ns.
 
 .param period = {1/fs}
 .param duty = 0.5
@@ -25,8 +26,9 @@ vclk clk 0 pulse(0 {vdd} {first} 2n 2n {duty*period - 2n} {period})
 xdut vdd vss clk vbn p1 p1b p1e pr prb la sw lbcd p2 p2b clock
 
 * gate loads of the stage on each phase: the largest over the three corners
-* that gate_loads measures on the comparators, the OTA and the stage's
-* switches, plus 20% for the wiring that is not drawn yet, rounded up to 5 fF
+* that gate_loads measures on the extracted comparators, OTA and array and
+* the stage's switches, plus 2%, rounded up to 5 fF. The wiring between the
+* cells is not drawn yet and is not in them.
 cp1 p1 0 {loads*185f}
 cp1b p1b 0 {loads*55f}
 cp1e p1e 0 {loads*70f}
@@ -34,7 +36,7 @@ cpr pr 0 {loads*5f}
 cprb prb 0 {loads*5f}
 cla la 0 {loads*65f}
 csw sw 0 {loads*85f}
-clbcd lbcd 0 {loads*190f}
+clbcd lbcd 0 {loads*195f}
 cp2 p2 0 {loads*85f}
 cp2b p2b 0 {loads*5f}
 
