@@ -40,12 +40,14 @@ Together the two tie the drawn encoder to Table 1: the test shows that Table 1 i
 
 ## Results
 
-| corner | mismatches | run |
-|---|---|---|
-| typical | 0 | RESULTS |
-| slow_hot_low | 0 | RESULTS |
-| fast_cold_high | 0 | RESULTS |
+From the `signoff run signoff/stage.toml` of a clean .ci/run of commit 84528e6, on the extracted encoder:
 
-DRC and LVS: RESULTS.
+| corner | mismatches | codes of the 16 patterns, 0000 to 1111 |
+|---|---|---|
+| typical | 0 | 0 1 1 2 1 2 2 3 4 5 5 6 5 6 6 7 |
+| slow_hot_low | 0 | the same |
+| fast_cold_high | 0 | the same |
+
+DRC: no violation. LVS: 32 devices and 9 ports match. Both from the same run.
 
 Not run: Monte Carlo of the encoder (static logic with full-swing inputs has no analog figure to move), and its supply current, which the stage's own supply bench will measure.
