@@ -47,13 +47,18 @@ proc finish_cell {name} {
 # Transistor rows and the track router, shared by the analog generators. A
 # generator reads its parameter file, calls layout_defaults, sets members,
 # orient and shielded, and then sizes, draws and routes its groups.
+proc read_json {path} {
+    package require json
+    set handle [open $path]
+    set record [json::json2dict [read $handle]]
+    close $handle
+    return $record
+}
+
 proc read_sizing {name} {
     global sizing
-    package require json
     set root [file join [file dirname [info script]] ..]
-    set handle [open [file join $root sizing $name.json]]
-    set sizing [json::json2dict [read $handle]]
-    close $handle
+    set sizing [read_json [file join $root sizing $name.json]]
 }
 
 proc layout_defaults {} {

@@ -3,10 +3,7 @@ set logic_folder [file dirname [file normalize [info script]]]
 
 proc read_logic {name} {
     global sizing logic_folder
-    package require json
-    set handle [open [file join $logic_folder $name.json]]
-    set sizing [json::json2dict [read $handle]]
-    close $handle
+    set sizing [read_json [file join $logic_folder $name.json]]
     if {[dict get $sizing cell] ne $name} {
         error "layout/$name.json describes [dict get $sizing cell], not $name"
     }

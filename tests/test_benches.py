@@ -12,9 +12,10 @@ VDD = 3.3
 PARAMS = f".param vdd={VDD} fs=1e6 ibias=1u vrefp=2.15 vrefn=1.15 vcm=1.65 cload=0.5p\n"
 
 
-def stand_in_deck(bench, drop, stand_in):
-    """The bench with the lines that drop matches taken out and the stand-in put before .control."""
-    lines = (BENCHES / f"{bench}.sp").read_text().splitlines()
+def stand_in_deck(bench, drop, stand_in, text=None):
+    """The bench (or text) with the lines that drop matches taken out and the stand-in put
+    before .control."""
+    lines = (text or (BENCHES / f"{bench}.sp").read_text()).splitlines()
     kept = [line for line in lines if not re.match(drop, line)]
     control = kept.index(".control")
     return "\n".join(kept[:1] + [PARAMS] + kept[1:control] + [stand_in] + kept[control:]) + "\n"
@@ -163,11 +164,8 @@ def run_loads(tmp_path, stand_in):
     text = (BENCHES / "gate_loads.sp").read_text()
     text = re.sub(r"\.subckt and2.*?\.ends\n", "", text, flags=re.S)
     # the charge meters (xq_) stay
-    lines = [line for line in text.splitlines()
-             if not re.match(r"(x(?!q_)|s[a-d][pn]_|\.model dacswitch|ibias_|cload|\.ic )", line)]
-    control = lines.index(".control")
-    deck = "\n".join(lines[:1] + [PARAMS] + lines[1:control] + [stand_in] + lines[control:]) + "\n"
-    return figures(spice.run(deck, tmp_path))
+    drop = r"(x(?!q_)|s[a-d][pn]_|\.model dacswitch|ibias_|cload|\.ic )"
+    return figures(spice.run(stand_in_deck("gate_loads", drop, stand_in, text), tmp_path))
 
 
 @pytest.mark.parametrize("doubled", ["first", "second"])
