@@ -10,7 +10,8 @@ JOBS ?= 2
 REIGM = $(PYTHON) -m reigm
 
 CELLS = mdac_caps ref_ladder ota comparator encoder clock
-NETLISTS = $(CELLS:%=build/netlist/%.spice)
+# the stage has a schematic and no layout yet
+NETLISTS = $(CELLS:%=build/netlist/%.spice) build/netlist/stage.spice
 LAYOUTS = $(CELLS:%=build/gds/%.gds)
 EXTRACTED = $(CELLS:%=build/extracted/%.spice)
 
@@ -61,7 +62,15 @@ xschem/comparator.sch: sizing/comparator.json | setup
 xschem/%.sch xschem/%.sym layout/%.json: xschem/%_cell.py xschem/logic.py
 	$(PYTHON) $<
 
+# the stage: its cells and switches, from their symbols
+xschem/stage.sch xschem/stage.sym &: xschem/stage_cell.py xschem/logic.py \
+		$(CELLS:%=xschem/%.sym)
+	$(PYTHON) $<
+
 netlists: $(NETLISTS)
+
+# xschem writes the stage's cells into its netlist
+build/netlist/stage.spice: $(CELLS:%=xschem/%.sch)
 
 build/netlist/%.spice: xschem/%.sch xschem/xschemrc | setup
 	mkdir -p build/netlist

@@ -37,6 +37,10 @@ PORT_PITCH = 40
 DEVICE_ORIGIN = (100, -200)
 DEVICE_PITCH = 200
 COLUMNS = 8
+BLOCK_PITCH = 400
+
+SYMBOL_FOLDER = Path(__file__).resolve().parent
+PIN_BOX = re.compile(r"^B 5 (\S+) (\S+) (\S+) (\S+) \{name=(\w+) dir=\w+\}", re.MULTILINE)
 
 
 class LogicError(ValueError):
@@ -84,6 +88,7 @@ class Cell:
                 raise LogicError(f"the bodies sit on {rail}, so it must be an inout port")
         self.source = source or script_name()
         self.devices = {}
+        self.blocks = {}
         self.capacitors = []
         self.groups = []
         self.instances = set()
@@ -136,6 +141,27 @@ class Cell:
         self.devices[name] = {"kind": "mim", "top": top, "bottom": bottom, "w": float(w), "l": float(l)}
         self.capacitors.append(name)
 
+    def block(self, name, cell, pins, open=()):
+        """An instance of another of the project's cells, from its symbol
+        xschem/CELL.sym; pins maps each of its ports to a net, and open names
+        the ports whose nets may reach nothing else."""
+        check_net(name, "block")
+        if not isinstance(cell, str) or not CELL.match(cell):
+            raise LogicError(f"{name}: cell name {cell!r} must be lower-case letters, digits and underscores")
+        ports = [port for port, _ in symbol_pins(cell)]
+        if not isinstance(pins, dict) or set(pins) != set(ports):
+            given = ", ".join(sorted(pins)) if isinstance(pins, dict) else repr(pins)
+            raise LogicError(f"{name}: pins {given} should be the ports of {cell}, {', '.join(ports)}")
+        for port, net in pins.items():
+            check_net(net, f"{name} pin {port}")
+        for port in open:
+            if port not in pins:
+                raise LogicError(f"{name}: open pin {port} is not a port of {cell}")
+        if name in self.devices or name in self.blocks:
+            raise LogicError(f"device {name} is added twice")
+        self.claim([name])
+        self.blocks[name] = {"cell": cell, "pins": dict(pins), "open": {pins[port] for port in open}}
+
     def claim(self, instances):
         for instance in instances:
             if instance in self.instances:
@@ -181,6 +207,9 @@ class Cell:
                 copies = device["fingers"]
                 result += [(device["drain"], "channel")] * copies + [(device["source"], "channel")] * copies
                 result += [(device["gate"], "gate")] * copies + [(BODIES[device["kind"]], "body")] * copies
+        # a block's pin may drive its net, as an output of the cell does
+        for block in self.blocks.values():
+            result += [(net, "block") for net in block["pins"].values()]
         return result
 
     def check(self):
@@ -193,12 +222,12 @@ class Cell:
                 raise LogicError(f"port {net} connects to no device")
         for net, found in roles.items():
             if net in ports:
-                if ports[net] == "out" and "channel" not in found and "plate" not in found:
+                if ports[net] == "out" and not {"channel", "plate", "block"} & set(found):
                     raise LogicError(f"output {net} is driven by no device")
                 continue
-            if len(found) < 2:
+            if len(found) < 2 and not any(net in block["open"] for block in self.blocks.values()):
                 raise LogicError(f"net {net} has a single terminal")
-            if "channel" not in found and "plate" not in found:
+            if not {"channel", "plate", "block"} & set(found):
                 raise LogicError(f"net {net} only reaches gates, so nothing drives it")
         for net, _, side in self.ports:
             if side == "top" and self.capacitors:
@@ -252,8 +281,19 @@ class Cell:
                     lines.append(f"C {{devices/lab_pin.sym}} {x + dx} {y + dy} 0 {flip} "
                                  f"{{name=l{labels} sig_type=std_logic lab={nets[pin]}}}")
 
+        # blocks in a row of their own below the devices, one wide slot each
         rows = max(1, math.ceil(slot / COLUMNS))
         y = DEVICE_ORIGIN[1] + DEVICE_PITCH * (rows - 1) + 150
+        for index, (name, block) in enumerate(self.blocks.items()):
+            x = DEVICE_ORIGIN[0] + BLOCK_PITCH * index
+            lines.append(f"C {{{block['cell']}.sym}} {x} {y + BLOCK_PITCH // 2} 0 0 {{name={name}}}")
+            for port, (dx, dy) in symbol_pins(block["cell"]):
+                labels += 1
+                flip = 1 if dx > 0 else 0
+                lines.append(f"C {{devices/lab_pin.sym}} {x + dx} {y + BLOCK_PITCH // 2 + dy} 0 {flip} "
+                             f"{{name=l{labels} sig_type=std_logic lab={block['pins'][port]}}}")
+        if self.blocks:
+            y += BLOCK_PITCH
         lines.append(f"T {{{self.note()}}} {DEVICE_ORIGIN[0]} {y} 0 0 0.3 0.3 {{}}")
         return "\n".join(lines) + "\n"
 
@@ -285,14 +325,32 @@ class Cell:
 
     def write(self, folder):
         """Writes xschem/NAME.sch, xschem/NAME.sym and layout/NAME.json under
-        folder, all of them or none."""
+        folder, all of them or none. A cell of blocks gets no layout record,
+        since layout/logic.tcl places transistors only."""
         self.check()
         folder = Path(folder)
         texts = {folder / "xschem" / f"{self.name}.sch": self.schematic(),
-                 folder / "xschem" / f"{self.name}.sym": self.symbol(),
-                 folder / "layout" / f"{self.name}.json": self.layout()}
+                 folder / "xschem" / f"{self.name}.sym": self.symbol()}
+        if not self.blocks:
+            texts[folder / "layout" / f"{self.name}.json"] = self.layout()
         place(texts)
         return list(texts)
+
+
+def symbol_pins(cell):
+    """(port, offset) of each pin box of xschem/CELL.sym, in the symbol's order."""
+    path = SYMBOL_FOLDER / f"{cell}.sym"
+    try:
+        text = path.read_text()
+    except OSError as problem:
+        raise LogicError(f"cell {cell} has no symbol {path}: {problem.strerror}") from None
+    pins = []
+    for match in PIN_BOX.finditer(text):
+        left, top, right, bottom, name = match.groups()
+        pins.append((name, (round((float(left) + float(right)) / 2), round((float(top) + float(bottom)) / 2))))
+    if not pins:
+        raise LogicError(f"symbol {path} has no pin")
+    return pins
 
 
 def script_name():
