@@ -85,5 +85,8 @@ foreach source vdd vrefp vrefn vcm vbias
   end
 end
 echo "supply_ua = $&total"
+
+* waveforms of the run for the stage's document (doc/figures/stage_conversion.py)
+wrdata conversion.txt v(clk) v(xdut.p1) v(xdut.p1e) v(xdut.la) v(xdut.sw) v(xdut.lbcd) v(xdut.p2) v(xdut.pr) v(outp) v(outn) v(xdut.sump) v(xdut.sumn) v(d2) v(d1) v(d0)
 .endc
 .end

@@ -15,7 +15,7 @@ Stage residue: gain in every code bin and settling of the largest residue steps
 .param vin1 = -0.70 vin2 = -0.55 vin3 = -0.45 vin4 = -0.30
 .param vin5 = -0.20 vin6 = -0.05 vin7 = 0.05 vin8 = 0.20
 .param vin9 = 0.30 vin10 = 0.45 vin11 = 0.55 vin12 = 0.70
-.param vin13 = -0.98 vin14 = -0.78 vin15 = 0.78 vin16 = 0.98
+.param vin13 = -0.98 vin14 = -0.80 vin15 = 0.80 vin16 = 0.98
 
 * CLK rising edges; the last four conversions are long
 .param t1 = {first}
@@ -27,7 +27,7 @@ Stage residue: gain in every code bin and settling of the largest residue steps
 .csparam period = {period}
 .csparam rail = {vdd}
 .csparam vfs = {vfs}
-.csparam stop = {t17 - 5n}
+.csparam stop = {t17 + 100n}
 .csparam t1 = {t1}
 .csparam t2 = {t2}
 .csparam t13 = {t13}
@@ -78,7 +78,7 @@ vclk clk 0 pwl(0 0
 + {t14} 0 {t14 + 2n} {vdd} {t14 + 500n} {vdd} {t14 + 502n} 0
 + {t15} 0 {t15 + 2n} {vdd} {t15 + 500n} {vdd} {t15 + 502n} 0
 + {t16} 0 {t16 + 2n} {vdd} {t16 + 500n} {vdd} {t16 + 502n} 0
-+ {t17} 0)
++ {t17} 0 {t17 + 2n} {vdd})
 
 * each input is held from the P2 before its conversion to the P2 of its own
 vin in 0 pwl(0 {vin1}
@@ -117,8 +117,29 @@ set num_threads=1
 tran 1n $&stop 0 2n
 
 let half = rail/2
-compose inputs values $&vin1 $&vin2 $&vin3 $&vin4 $&vin5 $&vin6 $&vin7 $&vin8 $&vin9 $&vin10 $&vin11 $&vin12 $&vin13 $&vin14 $&vin15 $&vin16
-compose edges values $&t1 $&t2 $&t13 $&t14 $&t15 $&t16 $&t17
+let inputs = vector(16)
+let inputs[0] = vin1
+let inputs[1] = vin2
+let inputs[2] = vin3
+let inputs[3] = vin4
+let inputs[4] = vin5
+let inputs[5] = vin6
+let inputs[6] = vin7
+let inputs[7] = vin8
+let inputs[8] = vin9
+let inputs[9] = vin10
+let inputs[10] = vin11
+let inputs[11] = vin12
+let inputs[12] = vin13
+let inputs[13] = vin14
+let inputs[14] = vin15
+let inputs[15] = vin16
+let edges = vector(5)
+let edges[0] = t13
+let edges[1] = t14
+let edges[2] = t15
+let edges[3] = t16
+let edges[4] = t17
 let residues = vector(16)
 let codes = vector(16)
 
@@ -132,7 +153,7 @@ let index = 0
 while index < 16
   let start = t1 + index*period
   if index >= 12
-    let start = edges[index - 12 + 2]
+    let start = edges[index - 12]
   end
   let at = start + period + p2_delay - 2n
   meas tran value find v(outp) at=$&at
@@ -173,7 +194,7 @@ echo "gain = $&gain_worst"
 let settle_worst = 0
 let index = 12
 while index < 16
-  let next = edges[index - 12 + 3]
+  let next = edges[index - 11]
   let from = next - 100n
   meas tran p2_end when v(xdut.p2)=$&half fall=1 td=$&from
   let at = p2_end - 2n
