@@ -193,7 +193,9 @@ built yet, so the fix column gives the rule that the part will follow.
      - supply_ua is the sum of the average currents that each source
        delivers into the stage. A source that receives current counts as
        zero and is never subtracted.
-     - stage_op supply_ua; not built yet; listed in signoff/pending
+     - stage_op supply_ua, on the stage's schematic at every corner (the
+       stage's document, Benches); tests/test_stage_benches.py holds it to a
+       hand sum in which a receiving source would count -2 uA
    * - S3
      - ocm_v is averaged over whole periods. The outputs are shorted for
        540 ns of every 1000 ns and the CMFB refresh capacitors connect only
@@ -203,7 +205,9 @@ built yet, so the fix column gives the rule that the part will follow.
      - Only the supply current is averaged. ocm_v is (OUTP + OUTN)/2 just
        before P2 ends in each settled conversion, and the bench reports the
        value furthest from 1.65 V.
-     - stage_op ocm_v; not built yet; listed in signoff/pending
+     - stage_op ocm_v, on the stage's schematic at every corner;
+       tests/test_stage_benches.py checks the reading time and the choice of
+       the furthest value in both orders
    * - S4
      - A's plates move at 495 ns and LA comes at 505 ns, against a
        preamplifier time constant of up to 7 ns. At the fast corner the
@@ -230,7 +234,9 @@ built yet, so the fix column gives the rule that the part will follow.
      - The conversions just inside both edges of the outermost codes are
        repeated with a long P2, including Vin just above +0.75 V and just
        below -0.75 V, and the signed error of largest magnitude is reported.
-     - stage_residue settle_pct; not built yet; listed in signoff/pending
+     - stage_residue settle_pct, on the stage's schematic at every corner,
+       from conversions at -0.98, -0.80, +0.80 and +0.98 V with a P2 of about
+       5 us; tests/test_stage_benches.py checks the sign and the reading times
 
 Third review
 ------------
@@ -266,8 +272,8 @@ switches and DAC levels.
        residue gain budget has a settling term of 0.2%.
      - the rows clock_p2_length and clock_p2_length_duty of clock_phases,
        at every corner on the extracted clock generator; stage_residue
-       settle_pct and gain at slow_hot_low are not built yet (listed in
-       signoff/pending)
+       settle_pct and gain at slow_hot_low, on the stage's schematic until the
+       stage is laid out (the stage's document, Results)
    * - T2
      - The plan shrank every delay to two thirds at the fast corner but held
        the gap from LA to SW against A's decision time at the slow corner

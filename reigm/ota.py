@@ -888,8 +888,13 @@ def write_files(record, params_path, schematic_path, schematic_writer):
     schematic.check_writable(outputs)
 
     # The schematic writer reads its parameter file, so all three files are drawn
-    # under their own names in a scratch folder first and placed from there.
-    with tempfile.TemporaryDirectory(prefix="reigm-") as scratch:
+    # under their own names in a scratch folder first and placed from there. The
+    # folder sits beside the outputs, not in the process's temporary folder, which
+    # threads share and a test may move.
+    folder = schematic_path.parent
+    while not folder.exists() and folder != folder.parent:
+        folder = folder.parent
+    with tempfile.TemporaryDirectory(prefix=".reigm-", dir=folder) as scratch:
         scratch = Path(scratch)
         (scratch / params_path.name).write_text(json.dumps(record, indent=1) + "\n")
         schematic_writer(scratch / params_path.name, scratch / schematic_path.name)

@@ -57,8 +57,9 @@ The specification (signoff/stage.limits.toml) is a locked copy, and signoff comp
 | comparator | switched-capacitor input with offset storage, resistively loaded preamplifier, StrongARM and SR latch, sized by reigm from sizing/comparator.toml | doc/comparator.md |
 | encoder | static CMOS, D2 = A, D1 = MAJ(B, C, D) and D0 = B xor C xor D from a mirror full adder, from xschem/encoder_cell.py | doc/encoder.md |
 | clock | the phases of one conversion from the rising edge of CLK: a sample timer and current-starved delay cells biased from VBN, from xschem/clock_cell.py | doc/clock.md |
+| stage | the cells above and every switch between them (input sampling, summing-node reset, feedback flip, DAC and output reset) with the DAC drivers, from xschem/stage_cell.py; schematic only so far | doc/stage.md |
 
-The stage is not built yet. signoff/pending lists it and whatever of the cells is still open.
+The stage has no layout yet, so its rows are judged on its schematic. signoff/pending lists that and whatever of the cells is still open.
 
 ## reigm
 

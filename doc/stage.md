@@ -1,0 +1,108 @@
+# Stage
+
+The stage samples the differential input on the MDAC array and on the four comparators at the same edge, resolves a 3-bit code and amplifies the residue by 8. It is the cells of the other documents (OTA, comparator, mdac_caps, ref_ladder, clock, encoder) and the switches between them, all thick-oxide transistors. xschem/stage_cell.py describes it once and writes xschem/stage.sch and its symbol with xschem/logic.py (`make xschem/stage.sch`). The stage has no layout yet, so its rows are judged on this schematic.
+
+## Ports
+
+| port | direction | function |
+|---|---|---|
+| VDD, VSS | supply | 3.0 to 3.6 V, 0 V |
+| INP, INN | in | input, 1.65 V common mode, 2 V differential full scale |
+| OUTP, OUTN | out | residue, OUTP - OUTN = 8 (INP - INN) - (4 sA + sB + sC + sD)(REFP - REFN) |
+| REFP, REFN | in | 2.15 V and 1.15 V, for the ladder and the DAC |
+| VCM | in | 1.65 V, the OTA's output common-mode reference |
+| IBIAS | in | 1 uA sunk by the stage; the OTA's IBIAS diode, which the comparators and the clock generator mirror as VBN |
+| CLK | in | 1 MHz; only its rising edge is used |
+| D2, D1, D0 | out | code, 4 A plus the number of ones in B, C and D |
+| A, B, C, D | out | comparator decisions, held from their strobe to the next one |
+
+## Cells and wiring
+
+| instance | cell | connections worth noting |
+|---|---|---|
+| XOTA | ota | INP on SUMN and INN on SUMP, so the P array's Cf flips to OUTP; CMFB left to the cell's own capacitors |
+| XARRAY | mdac_caps | bottom plates BF, BA, BB, BC and BD of each side |
+| XLADDER | ref_ladder | taps T1 to T7 |
+| XCMPA | comparator | both taps on T4, SEL on VDD, SW on P1B (its plates go to T4 as soon as P1 falls), strobe LA |
+| XCMPB, XCMPC, XCMPD | comparator | taps T5/T3, T6/T2 and T7/T1, SEL on A, SW on SW, strobe LBCD |
+| XCLOCK | clock | VBN on IBIAS |
+| XENCODER | encoder | A, B, C and D in, D2, D1 and D0 out |
+
+## Switches
+
+Every switch has fingers of 2 um at L = 0.5 um, one finger per capacitor unit of 125 fF, so each group's time constant is the same.
+
+| switch | devices | between | phase |
+|---|---|---|---|
+| input sampling | transmission gate, 1 finger each (4 for the A group) | INP or INN and each bottom plate | P1, P1B |
+| summing-node reset | NMOS, 1 finger | SUMP, SUMN and VCMI | P1E |
+| feedback flip | transmission gate, 1 finger | BFP and OUTP, BFN and OUTN | P2, P2B |
+| DAC | two transmission gates per group and side, 1 finger (4 for the A group) | each Cs plate and REFP or REFN | P2 and the comparator's decision |
+| DAC drivers | NAND and inverter per comparator and level, 1 finger | | P2 with OUT or OUTB |
+| output reset | transmission gate, 1 finger | OUTP and OUTN | PR, PRB |
+
+In P2 a group whose comparator is high takes its P plate to REFP and its N plate to REFN, and a low one the other way round, which subtracts the DAC term of the residue. The drivers turn P2 and the held decision into the gate pair of each transmission gate, so a group never sees both references.
+
+The sampling gates are sized at slow_hot_low, where the gate drive is least (3.0 V, 85 C, ss). By hand, from reigm's ss tables at 85 C and VDS = 50 mV: at an input of 1.5 V, the middle of the range and the weakest point of a transmission gate, the NMOS (VGS = 1.5 V, VSB = 1.5 V) conducts 68 uS and the PMOS (VSG = 1.5 V, VSB = 1.5 V) 16 uS per um. One finger of each is 168 uS, 5.9 kOhm, and with a unit of 125 fF the small-signal time constant is 0.74 ns. At 1.15 V the NMOS alone gives 287 uS (0.44 ns). The plan asks for 40 ns, so the gates have a wide margin, and we kept the smallest finger of our logic rather than shrinking them further.
+
+The bench sampling_switch measures the time a bottom plate of the real array takes to come within 1/e of the input after a full reference step, through the same gates. Its row sampling_tau holds it to 40 ns.
+
+| corner | lowest input (ns) | middle (ns) | highest (ns) |
+|---|---|---|---|
+| typical | 1.23 | 1.39 | 1.38 |
+| slow_hot_low | 1.61 | 2.12 | 2.01 |
+| fast_cold_high | 1.03 | 1.11 | 1.09 |
+
+These are `signoff sim signoff/stage.toml sampling_switch --schematic` (the array's schematic). The simulated figure is about twice the hand one because the gate's own 1 ns edge and the large step, which starts the devices in saturation, are in it, and the small-signal figure is not.
+
+## Conversion
+
+![Phases and residue of one conversion at typical](figures/stage_conversion.png)
+
+The figure is drawn by doc/figures/stage_conversion.py from the waveforms that stage_op writes (conversion.txt in its run folder), here the last conversion of `signoff sim signoff/stage.toml stage_op --schematic --corner typical`: an input of -0.3 V, code 3 (A low, C and D high), residue +0.6 V.
+
+On the schematic the clock generator is quicker than when extracted, because its delays are set by the wiring as much as by the devices (doc/clock.md). P1 lasts about 215 ns here and P2 about 750 ns. The gaps are about 5 (P1E to P1), 7 (P1 to LA), 10 (LA to SW), 15 (SW to LBCD) and 10 ns (LBCD to P2), so SW to LBCD is under the 16.7 ns that the extracted clock generator meets. The stage benches judge the schematic as it is.
+
+## Benches
+
+| bench | what it does | figures |
+|---|---|---|
+| sampling_switch | three copies of the array, each P side sampled from a full reference step at the lowest, middle and highest input | tau_ns (the sampling_tau row) |
+| stage_op | four conversions at +0.3 and -0.3 V (both signs of A), the last two judged | supply_ua, the sum of what each of VDD, REFP, REFN, VCM and the IBIAS source delivers on average over the judged conversions, a source that receives current counting zero (supply_current); ocm_v, (OUTP + OUTN)/2 2 ns before P2 falls, the judged conversion furthest from 1.65 V (output_cm); the per-source currents, and ocm and residue of each judged conversion |
+| stage_residue | sixteen conversions, two in each code bin, at least 50 mV inside each comparator threshold; the four of the outer bins (-0.98, -0.80, +0.80, +0.98 V) have a CLK period of 5.5 us, so their P2 lasts about 5 us | gain, the bin slope furthest from 8 (residue_gain); settle_pct, the residue when a normal P2 would end less the residue at the end of the long P2, in percent of the 2 V full scale, the signed one of largest magnitude (settling); the input, code and residue of every conversion and each bin's slope |
+
+The summing nodes and the CMFB node have no DC path, so both stage benches start them near their settled values (.ic). The clock generator's delay cells need a tight truncation error: with ngspice's default, steps of 1 ns already moved their edges by several ns and once removed the gap from LBCD to P2 altogether, so the stage benches run with `trtol=1` and steps of at most 2 ns, which gave the same codes and residues within 0.5 mV as steps of 0.25 ns, and ocm_v within 2 mV. KLU cuts a run by about a third.
+
+An outer-bin conversion is a normal one until its P2 would end, since nothing before that knows the period. Its residue at that time counts for the gain of its bin and is compared with the final value for settling. The edge inputs are 50 mV inside the comparator thresholds: with -0.78 V, D decided wrongly at slow_hot_low on the schematic (code 1, residue -1.24 V), a threshold error of more than 30 mV that the transition bench will measure.
+
+## Current
+
+Each block's average current over the judged conversions of stage_op, from a probe run of the same deck in which each cell's VDD pin has its own 0 V source (not a bench; the deck with those sources is not kept).
+
+| block | plan (uA) | typical | slow_hot_low | fast_cold_high |
+|---|---|---|---|---|
+| OTA, with its bias, replicas and IBIAS | 19 | 17.5 | 17.6 | 17.3 |
+| comparators, four | 7.7 | 6.51 | 6.11 | 6.90 |
+| ladder and MDAC reference charge (REFP) | 2.5 + 1.5 | 2.89 | 2.62 | 3.21 |
+| clock generator | 4 (with the drivers and encoder) | 3.16 | 2.80 | 3.53 |
+| switch drivers and encoder | | 0.58 | 0.46 | 0.66 |
+| VCM | | 0.00 | 0.00 | 0.00 |
+| total (supply_ua) | 34.7 | 30.6 | 29.6 | 31.6 |
+
+REFN receives what REFP delivers less the DAC's net charge, so it counts zero. The clock generator draws 3.5 uA here against 7.4 uA extracted on the bench loads (doc/clock.md), because the schematic has no wiring, and its supply row is listed in signoff/pending.
+
+## Results
+
+| row | limit | typical | slow_hot_low | fast_cold_high |
+|---|---|---|---|---|
+| supply_current (uA) | 40 | 30.6 | 29.6 | 31.6 |
+| output_cm (V) | 1.60 to 1.70 | 1.646 | 1.637 | 1.654 |
+| residue_gain | 7.92 to 8.08 | 7.981 | 7.979 | 7.978 |
+| settling (% of full scale) | -0.2 to 0.2 | 0.001 | 0.004 | 0.0002 |
+| sampling_tau (ns) | 40 | 1.39 | 2.12 | 1.11 |
+
+All on the schematic, from `signoff sim signoff/stage.toml BENCH --schematic --corner C` on the commits of this document (stage_residue with the edge inputs at 0.78 V; the code of -0.78 V was wrong at slow_hot_low, so its bin reads -1.99 there and the edge moved to 0.80 V). The gain is 0.25% under 8 at every corner, the OTA's finite gain; settling on the schematic has P2 of about 750 ns and leaves under 0.005%.
+
+## Run time
+
+One conversion of the whole stage takes about 16 s of one core on the schematic at each corner (stage_op's four conversions in 63 to 68 s, run beside other jobs). stage_residue takes 7 to 7.5 minutes a corner beside three other jobs.
