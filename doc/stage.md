@@ -59,7 +59,7 @@ These are `signoff sim signoff/stage.toml sampling_switch --schematic` (the arra
 
 ![Phases and residue of one conversion at typical](figures/stage_conversion.png)
 
-The figure is drawn by doc/figures/stage_conversion.py from the waveforms that stage_op writes (conversion.txt in its run folder), here the last conversion of `signoff sim signoff/stage.toml stage_op --schematic --corner typical`: an input of -0.3 V, code 3 (A low, C and D high), residue +0.6 V.
+The figure is drawn by doc/figures/stage_conversion.py from the waveforms that stage_op writes (conversion.txt in its run folder), here the last conversion of stage_op at typical in the sign-off run of Results: an input of -0.3 V, code 3 (A low, C and D high), residue +0.6 V. While PR shorts the outputs they sit near 1.78 V. The common mode of P1 is not judged, and once P2 puts Cr back beside Cc it returns to about 1.65 V within a few tens of ns.
 
 On the schematic the clock generator is quicker than when extracted, because its delays are set by the wiring as much as by the devices (doc/clock.md). P1 lasts about 215 ns here and P2 about 750 ns. The gaps are about 5 (P1E to P1), 7 (P1 to LA), 10 (LA to SW), 15 (SW to LBCD) and 10 ns (LBCD to P2), so SW to LBCD is under the 16.7 ns that the extracted clock generator meets. The stage benches judge the schematic as it is.
 
@@ -93,16 +93,18 @@ REFN receives what REFP delivers less the DAC's net charge, so it counts zero. T
 
 ## Results
 
+The figures are from the schematic, in the sign-off run (`make signoff`) of the commit that added this document, where the stage has no layout yet and each row is judged on the schematic. sampling_tau is on the extracted array.
+
 | row | limit | typical | slow_hot_low | fast_cold_high |
 |---|---|---|---|---|
 | supply_current (uA) | 40 | 30.6 | 29.6 | 31.6 |
 | output_cm (V) | 1.60 to 1.70 | 1.646 | 1.637 | 1.654 |
-| residue_gain | 7.92 to 8.08 | 7.981 | 7.979 | 7.978 |
-| settling (% of full scale) | -0.2 to 0.2 | 0.001 | 0.004 | 0.0002 |
-| sampling_tau (ns) | 40 | 1.39 | 2.12 | 1.11 |
+| residue_gain | 7.92 to 8.08 | 7.981 | 7.979 | 7.980 |
+| settling (% of full scale) | -0.2 to 0.2 | -0.0010 | -0.0022 | -0.0002 |
+| sampling_tau (ns) | 40 | 1.45 | 2.26 | 1.14 |
 
-All on the schematic, from `signoff sim signoff/stage.toml BENCH --schematic --corner C` on the commits of this document (stage_residue with the edge inputs at 0.78 V; the code of -0.78 V was wrong at slow_hot_low, so its bin reads -1.99 there and the edge moved to 0.80 V). The gain is 0.25% under 8 at every corner, the OTA's finite gain; settling on the schematic has P2 of about 750 ns and leaves under 0.005%.
+The gain is 0.25% under 8 at every corner. Most of it is the OTA's finite loop gain: 1/(beta A) is 0.17% with beta = 0.118 and 74 dB. Settling leaves under 0.003% on the schematic, where P2 lasts about 750 ns. The planted fault cmfb_quarter_width (the OTA's sense device at a quarter width) moved ocm_v to 1.78 to 1.90 V and was caught at output_cm on the schematic.
 
 ## Run time
 
-One conversion of the whole stage takes about 16 s of one core on the schematic at each corner (stage_op's four conversions in 63 to 68 s, run beside other jobs). stage_residue takes 7 to 7.5 minutes a corner beside three other jobs.
+One conversion of the whole stage takes about 16 s of one core on the schematic. In the sign-off run on two cores, stage_op took 78, 76 and 112 s and stage_residue 380, 384 and 286 s (typical, slow_hot_low, fast_cold_high), 1316 s in all against the 12 minutes that the plan gives the stage benches; the spec group as a whole went from 234 to 289 s before the stage to 896 s. stage_residue cannot lose a conversion without losing a code bin, so the plan's figure is listed in signoff/pending as missed. The fault cmfb_quarter_width reruns stage_op at the three corners.
