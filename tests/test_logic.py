@@ -83,6 +83,18 @@ def test_layout_record(tmp_path):
                                         "fingers": 2}
 
 
+def test_narrow_device(tmp_path):
+    cell = tiny()
+    cell.nmos("S1", "Y", "A", "B", w=0.42)
+    cell.write(tmp_path)
+    line = next(line for line in netlist(tmp_path).splitlines() if line.startswith("XS1 "))
+    assert line.split()[6:8] == ["L=0.5", "W=0.42"]
+    record = json.loads((tmp_path / "layout" / "tiny.json").read_text())
+    assert record["devices"]["S1"]["finger"] == 0.42
+    with pytest.raises(logic.LogicError, match="under the 0.42 um"):
+        cell.nmos("S2", "Y", "A", "B", w=0.4)
+
+
 def test_duplicate_instance_is_refused():
     cell = tiny()
     with pytest.raises(logic.LogicError, match="added twice"):

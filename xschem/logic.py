@@ -10,6 +10,7 @@ from reigm.schematic import XSCHEM_HEADER, place, symbol_text
 MODELS = {"nmos": "nfet_g5v0d10v5", "pmos": "pfet_g5v0d10v5"}
 BODIES = {"nmos": "VSS", "pmos": "VDD"}
 FINGER_WIDTH = 2.0
+MIN_WIDTH = 0.42
 MIN_LENGTH = 0.5
 MIM_SIDES = (2.0, 30.0)
 
@@ -103,26 +104,30 @@ class Cell:
         self.groups.append({"name": name, "new_row": bool(new_row), "nmos": [], "pmos": []})
         return name
 
-    def nmos(self, name, drain, gate, source, l=MIN_LENGTH, fingers=1):
-        self.transistor("nmos", name, drain, gate, source, l, fingers)
+    def nmos(self, name, drain, gate, source, l=MIN_LENGTH, fingers=1, w=FINGER_WIDTH):
+        self.transistor("nmos", name, drain, gate, source, l, fingers, w)
 
-    def pmos(self, name, drain, gate, source, l=MIN_LENGTH, fingers=1):
-        self.transistor("pmos", name, drain, gate, source, l, fingers)
+    def pmos(self, name, drain, gate, source, l=MIN_LENGTH, fingers=1, w=FINGER_WIDTH):
+        self.transistor("pmos", name, drain, gate, source, l, fingers, w)
 
-    def transistor(self, kind, name, drain, gate, source, l, fingers):
+    def transistor(self, kind, name, drain, gate, source, l, fingers, w=FINGER_WIDTH):
         check_net(name, "device")
         for role, net in (("drain", drain), ("gate", gate), ("source", source)):
             check_net(net, f"{name} {role}")
         check_positive(l, f"{name} length")
         if l < MIN_LENGTH:
             raise LogicError(f"{name} length {l} is under the {MIN_LENGTH} um of the thick-oxide devices")
+        check_positive(w, f"{name} width")
+        if w < MIN_WIDTH:
+            raise LogicError(f"{name} width {w} is under the {MIN_WIDTH} um of the thick-oxide devices")
         check_positive(fingers, f"{name} fingers", whole=True)
         if name in self.devices:
             raise LogicError(f"device {name} is added twice")
         instances = [name] if fingers == 1 else [f"{name}_{index}" for index in range(1, fingers + 1)]
         self.claim(instances)
         self.devices[name] = {"kind": kind, "drain": drain, "gate": gate, "source": source,
-                              "l": float(l), "fingers": int(fingers), "instances": instances}
+                              "l": float(l), "w": float(w), "fingers": int(fingers),
+                              "instances": instances}
         for instance in instances:
             self.groups[-1][kind].append([instance, name, drain, gate, source])
 
@@ -266,7 +271,7 @@ class Cell:
                            f"model=cap_mim_m3_1 W={number(device['w'])} L={number(device['l'])} MF=1")]
             else:
                 nets = {"D": device["drain"], "G": device["gate"], "S": device["source"], "B": BODIES[kind]}
-                copies = [(instance, nets, f"model={MODELS[kind]} W={number(FINGER_WIDTH)} "
+                copies = [(instance, nets, f"model={MODELS[kind]} W={number(device['w'])} "
                                            f"L={number(device['l'])} nf=1 mult=1")
                           for instance in device["instances"]]
             for instance, nets, values in copies:
@@ -306,7 +311,7 @@ class Cell:
         devices = {}
         for name, device in self.devices.items():
             if device["kind"] != "mim":
-                devices[name] = {"model": MODELS[device["kind"]], "finger": FINGER_WIDTH, "l": device["l"],
+                devices[name] = {"model": MODELS[device["kind"]], "finger": device["w"], "l": device["l"],
                                  "nf": 1, "fingers": device["fingers"]}
         record = {
             "cell": self.name,

@@ -8,8 +8,12 @@ from logic import Cell
 SAMPLE_FINGERS = 1
 DAC_FINGERS = 1
 FLIP_FINGERS = 1
-RESET_FINGERS = 1
 OUTPUT_RESET_FINGERS = 1
+
+# The summing-node reset is one finger of the least width. When P1E falls it
+# leaves its charge on VCMI, which feeds the OTA's VBREF replica, a few ns
+# before the CMFB samples VBREF at the fall of P1. At 2 um it kicked VCMI by 0.25 V.
+RESET_WIDTH = 0.42
 
 # units of each bottom-plate group: Cf, then Cs split by the comparator that switches it
 GROUPS = {"F": 1, "A": 4, "B": 1, "C": 1, "D": 1}
@@ -64,7 +68,7 @@ for side, (source, _) in SIDES.items():
 # summing nodes held at VCMI until P1E falls, before P1
 cell.group("reset")
 for side in SIDES:
-    cell.nmos(f"SR{side}", f"SUM{side}", "P1E", "VCMI", fingers=RESET_FINGERS)
+    cell.nmos(f"SR{side}", f"SUM{side}", "P1E", "VCMI", w=RESET_WIDTH)
 
 # Cf flips to its output in P2
 cell.group("flip")
