@@ -127,9 +127,9 @@ proc draw_resistors {x y} {
 }
 
 # MIM capacitors in one row, each plate brought out on metal4 below the row
-set capacitor_order {CRA CCA CCB CRB}
+set capacitor_order {CV CRA CCA CCB CRB}
 array set plate_nets {
-    CRA {CRA_B CRA_T} CCA {CMFB OUTN} CCB {CMFB OUTP} CRB {CRB_B CRB_T}
+    CRA {CRA_B CRA_T} CCA {CMFB OUTN} CCB {CMFB OUTP} CRB {CRB_B CRB_T} CV {VCMI VSS}
 }
 set m3_zones {}
 set m4_zones {}

@@ -30,6 +30,8 @@ CHOICES = {
     "gain_margin_db": 1.0,    # sizing aims this far above the gain row
     "saturation_margin": 0.05,  # V above vdsat at the swing ends
     "switch_length": 0.5,
+    "switch_width": 0.42,     # um, the kit's least width, for the CMFB switches
+    "vcmi_cap": 0.25e-12,     # F, MIM from VCMI to VSS
 }
 VDD_OF_CORNER = {"tt": "typical", "ss": "low", "ff": "high"}
 
@@ -341,9 +343,9 @@ def size(requirement, folder=tables.DEFAULT_FOLDER):
     return design
 
 
-def device(model, width_or_fingers, length, role, fingers_given=False):
+def device(model, width_or_fingers, length, role, fingers_given=False, finger=FINGER):
     count = width_or_fingers if fingers_given else fingers(width_or_fingers)
-    return {"model": model, "nf": int(count), "finger": FINGER, "w": round(count * FINGER, 3),
+    return {"model": model, "nf": int(count), "finger": finger, "w": round(count * finger, 3),
             "l": float(length), "role": role}
 
 
@@ -438,13 +440,15 @@ def build(requirement, core, open_table, lengths=None):
     mismatch = {"ocm_sigma": sigma, "replica_ratio": ratio,
                 "options": {option[1]: option[0] for option in options}}
 
-    # CMFB switches and clock inverters
-    ls = choices["switch_length"]
+    # CMFB switches and clock inverters. Each switch is one finger of the least
+    # width, because the charge it leaves on Cr reaches the output common mode
+    # one to one, and a few kOhm are plenty for 50 fF.
+    ls, ws = choices["switch_length"], choices["switch_width"]
     for name, role in (("S1T", "P1 switch to VCM"), ("S2T", "P2 switch to the output")):
-        devices[name + "N"] = device(NFET, 1, ls, role + ", NMOS", True)
-        devices[name + "P"] = device(PFET, 1, ls, role + ", PMOS", True)
-    devices["S1B"] = device(NFET, 1, ls, "P1 switch to VBREF", True)
-    devices["S2B"] = device(NFET, 1, ls, "P2 switch to the CMFB node", True)
+        devices[name + "N"] = device(NFET, 1, ls, role + ", NMOS", True, ws)
+        devices[name + "P"] = device(PFET, 1, ls, role + ", PMOS", True, ws)
+    devices["S1B"] = device(NFET, 1, ls, "P1 switch to VBREF", True, ws)
+    devices["S2B"] = device(NFET, 1, ls, "P2 switch to the CMFB node", True, ws)
     devices["I1N"] = device(NFET, 1, ls, "P1 inverter", True)
     devices["I1P"] = device(PFET, 1, ls, "P1 inverter", True)
     devices["I2N"] = device(NFET, 1, ls, "P2 inverter", True)
@@ -472,8 +476,11 @@ def build(requirement, core, open_table, lengths=None):
         resistor["segments"], resistor["l"] = resistor_segments(resistor["resistance"])
         resistor["resistance"] = resistor["segments"] * resistor["l"] * RESISTANCE_PER_UM
 
+    # VCMI feeds the VBREF replica, and the stage's summing-node reset leaves its
+    # charge there a few ns before the CMFB samples VBREF, so VCMI gets a capacitor.
     capacitors = {"CC": mim(requirement["sense_cap"], "CMFB sense"),
-                  "CR": mim(requirement["refresh_cap"], "CMFB refresh")}
+                  "CR": mim(requirement["refresh_cap"], "CMFB refresh"),
+                  "CV": mim(choices["vcmi_cap"], "VCMI hold")}
     # one dummy finger at each end of the rows of matched devices, tied to its rail
     dummies = {group: 2 for group in DUMMY_GROUPS}
     return {"name": requirement["name"], "requirement": requirement, "core": core,
@@ -779,6 +786,11 @@ def circuit(design):
     mos("M1R", "M1R", "RX", "VCMI", "RTAIL")
     mos("M5R", "M5R", "RTAIL", "IBIAS", "VSS")
     mos("M6R", "M6R", "RTAIL", "VBREF", "VSS")
+
+    # VCMI hold capacitor
+    cap = design["capacitors"]["CV"]
+    instances.append(Instance("XCV", "cap_mim_m3_1", {"c0": "VCMI", "c1": "VSS"},
+                              {"W": cap["w"], "L": cap["l"], "MF": 1}))
 
     # switched-capacitor CMFB: Cr sits between VCM and VBREF in P1 and beside Cc in P2
     for side, output in (("A", "OUTN"), ("B", "OUTP")):
