@@ -19,7 +19,7 @@ sizing/ota.json is the one source of the cell. `make sizing` writes it, and the 
 
 ## Sizes
 
-Every transistor is fingers of 2 um, each its own instance in the schematic.
+Every transistor but the CMFB switches is fingers of 2 um, each its own instance in the schematic.
 
 | devices | fingers | L (um) | role |
 |---|---|---|---|
@@ -32,9 +32,10 @@ Every transistor is fingers of 2 um, each its own instance in the schematic.
 | M1R to M6R | 6, 4, 4, 6, 3, 2 | as the OTA | VBREF half circuit, the OTA at a quarter of its current |
 | MB1, MB2, MB3 | 2, 1, 1 | 4, 4, 1.5 | IBIAS diode, VBP feed, VBP diode |
 | MV1, MV2 / MN1, MN2 / MP1, MP2 | 1 each | as the devices they copy | VCMI, VCN and VCP branches |
-| CMFB switches and inverters | 1 each | 0.5 | |
+| S1TN, S1TP, S2TN, S2TP, S1B, S2B | 1 each, of 0.42 um | 0.5 | CMFB switches |
+| I1N, I1P, I2N, I2P | 1 each | 0.5 | P1B and P2B inverters |
 
-The resistors RT, RN and RP are 627 kOhm, 1.45 MOhm and 762 kOhm of res_xhigh_po_0p69, and Cc and Cr are 50 fF MIM squares. Each row of matched devices (input pair, both cascode pairs, loads, tail) has a dummy finger at each end, which the schematic carries too, with every terminal on its rail.
+The resistors RT, RN and RP are 627 kOhm, 1.45 MOhm and 762 kOhm of res_xhigh_po_0p69, Cc and Cr are 50 fF MIM squares, and CV is a 250 fF MIM square (11.03 um) from VCMI to VSS. Each row of matched devices (input pair, both cascode pairs, loads, tail) has a dummy finger at each end, which the schematic carries too, with every terminal on its rail.
 
 Note that the kit's m= is not a safe way to draw the fingers. The currents come out right, but the kit's mismatch draws one threshold for a whole m= instance, because the LVS netlist passes m and no mult. A schematic with m=12 devices gave an output common-mode sigma of 22.6 mV over 30 samples, where the per-finger schematic gave 9.0 mV (both `signoff sim signoff/stage.toml ota_ocm --schematic`, with a six-period version of the bench).
 
@@ -50,7 +51,7 @@ layout/ota.tcl places every finger as its own kit device (nf 1, at the finger wi
 | 4 | the PMOS cascodes, M3R, the PMOS bias devices and the PMOS switches |
 | 5 | the PMOS loads and M4R |
 
-Each group has its own tap ring, tied to VSS or VDD, with an n-well around the PMOS groups. The resistors lie in one ringed block to the right, with the four MIM capacitors above it beside the switches. The input row is turned so that the INP and INN gate tracks face the tail row, away from the outputs, and a VSS track runs between them. In the extracted netlist INP and INN have no capacitance to OUTP or OUTN, and 1.8 fF to each other. INP and INN are metal2 pins on the left edge, VSS and IBIAS metal3 pins on the bottom edge and the other ports metal3 pins on the top edge.
+Each group has its own tap ring, tied to VSS or VDD, with an n-well around the PMOS groups. The resistors lie in one ringed block to the right, with the five MIM capacitors above it beside the switches. The input row is turned so that the INP and INN gate tracks face the tail row, away from the outputs, and a VSS track runs between them. In the extracted netlist INP and INN have no capacitance to OUTP or OUTN, and 1.8 fF to each other. INP and INN are metal2 pins on the left edge, VSS and IBIAS metal3 pins on the bottom edge and the other ports metal3 pins on the top edge.
 
 When a sizing leaves the router no room, the generator stops with the net it could not route, so make fails rather than writing an open net.
 
@@ -65,30 +66,55 @@ The ota_ocm bench starts the CMFB node and the outputs near their settled values
 
 ## Results
 
-Schematic figures are from `signoff sim signoff/stage.toml ota_ac --schematic` and `... ota_ocm --schematic`, extracted figures from the whole `signoff run signoff/stage.toml` of .ci/run on a clean clone, and the predictions from sizing/ota.json. The signoff corners have the specification's resistor and capacitor corners, which reigm's tables at ss and ff do not, so the tail voltage moves more there. The extraction is capacitance only, so the DC gain does not move. The wiring adds about 15 fF at each input (Cin of 62 fF against 46 fF on the schematic) and some load at the outputs, which costs 11% of the GBW.
+Schematic figures are from `signoff sim signoff/stage.toml ota_ac --schematic --corner C` and `... ota_ocm --schematic --corner C`, extracted figures from the same runs without --schematic after `make layouts` and `signoff extract signoff/stage.toml ota`, and the predictions from sizing/ota.json. The signoff corners have the specification's resistor and capacitor corners, which reigm's tables at ss and ff do not, so the tail voltage moves more there. The extraction is capacitance only, so the DC gain does not move. The wiring adds about 15 fF at each input (Cin of 62 fF against 46 fF on the schematic) and some load at the outputs, which costs 12% of the GBW.
 
 | corner | figure | reigm | schematic | extracted |
 |---|---|---|---|---|
 | typical | DC gain (dB) | 74.4 | 74.2 | 74.2 |
-| | phase margin (deg) | 89.7 | 89.6 | 89.4 |
-| | gm1 (uS) | 106.7 | 103.9 (short-circuit current) | 103.9 |
-| | GBW (MHz) | 23.3 | 22.7 | 20.3 |
-| | supply (uA, with IBIAS) | 17.4 | 17.4 | 17.4 |
-| | ocm_v (V) | 1.650 (continuous-time) | 1.672 | 1.669 |
-| slow_hot_low | DC gain (dB) | 72.5 | 72.3 | 72.3 |
-| | GBW (MHz) | 19.6 | 18.9 | 16.9 |
 | | phase margin (deg) | 89.7 | 89.7 | 89.5 |
-| | ocm_v (V) | 1.650 | 1.661 | 1.658 |
+| | gm1 (uS) | 106.7 | 103.9 (short-circuit current) | 103.9 |
+| | GBW (MHz) | 23.3 | 22.9 | 20.1 |
+| | supply (uA, with IBIAS) | 17.4 | 17.4 | 17.4 |
+| | ocm_v (V) | 1.650 (continuous-time) | 1.652 | 1.650 |
+| slow_hot_low | DC gain (dB) | 72.5 | 72.3 | 72.3 |
+| | GBW (MHz) | 19.6 | 19.1 | 16.8 |
+| | phase margin (deg) | 89.7 | 89.8 | 89.7 |
+| | ocm_v (V) | 1.650 | 1.650 | 1.649 |
 | fast_cold_high | DC gain (dB) | 76.6 | 76.3 | 76.3 |
-| | GBW (MHz) | 29.5 | 29.0 | 25.9 |
+| | GBW (MHz) | 29.5 | 29.3 | 25.7 |
 | | phase margin (deg) | 89.7 | 89.6 | 89.4 |
-| | ocm_v (V) | 1.650 | 1.684 | 1.684 |
+| | ocm_v (V) | 1.650 | 1.654 | 1.653 |
 
-The SC CMFB settles 10 to 35 mV above the continuous-time value (1.650 V), mostly from charge injection of its switches, which reigm does not predict. The bench cannot print the current of each branch on the extracted netlist, where the devices are renumbered, so it prints the supply current and the bias node voltages instead.
+The SC CMFB settles between 1.3 mV below and 3.4 mV above the continuous-time value (1.650 V) on the extracted cell. What is left is charge injection of its switches, which reigm does not predict (see Systematic output common mode). The bench cannot print the current of each branch on the extracted netlist, where the devices are renumbered, so it prints the supply current and the bias node voltages instead.
+
+## Systematic output common mode
+
+In steady state the SC CMFB holds Cr at VCM minus VBREF as they stood when P1 fell, so any charge that a switch leaves on Cr, and any disturbance of VBREF at that instant, reaches the output common mode one to one. With CMFB switches of 2 um the cell alone settled 10 to 35 mV high (ota_ocm on the schematic, 1.672, 1.661 and 1.684 V), while the stage settled within 5 mV of 1.650 V. We found the parts in probe runs, each on a copy of the netlist in which one group of switches was made ideal. The devices of that group stayed on the clock nets, with their channels moved to a node of their own, so the edges kept their load. The stage figures are the last of eight conversions, so the CMFB has settled.
+
+| group made ideal | run | typical (mV) | slow_hot_low (mV) | fast_cold_high (mV) |
+|---|---|---|---|---|
+| S1B | ota_ocm, schematic | -63.6 | | |
+| S2B | ota_ocm, schematic | +52.0 | | |
+| S1TN, S1TP | ota_ocm, schematic | +31.2 | | |
+| S2TN, S2TP | ota_ocm, schematic | -31.0 | | |
+| all CMFB switches | ota_ocm, schematic | -22.2 | | |
+| all CMFB switches | stage_op | -16.0 | -9.2 | -36 |
+| summing-node reset (SRP, SRN) | stage_op | +17.0 | +10.4 | +23 |
+| output reset (SON, SOP) | stage_op | -0.3 | -0.1 | |
+| feedback flip (SF) | stage_op | -0.6 | | |
+| the OTA's P1 and P2 through sharp comparators | stage_op | -20 | -2.0 | -41 |
+
+At fast_cold_high the stage's last conversions scatter by about 4 mV, so those figures are rounded to the millivolt. The terms of the four switches are large and of both signs, and they leave about +22 mV in the cell alone. In the stage the summing-node reset took most of it back. When P1E falls, its two NMOS switches leave their channel charge on VCMI, and VCMI dropped by 0.25 V. VCMI drives the gate of the replica's input device M1R, so VBREF rose by about 14 mV in the 5 ns before P1 fell and S1B sampled it (1 mV with an ideal reset). The two terms cancelled within a few mV at every corner, but the result moved by up to 41 mV with the speed of the clock edges.
+
+The cell now draws each CMFB switch as one finger of 0.42 um (the design choice switch_width), which cuts its channel and overlap charge by about five, and its few kOhm still settle 50 fF within a few ns. CV holds VCMI (the choice vcmi_cap, 250 fF), and the stage draws its summing-node reset at 0.42 um too. With these the stage settles at 1.6472, 1.6464 and 1.6484 V (typical, slow_hot_low, fast_cold_high, eight conversions of the stage_op deck on the schematic), and sharp edges move it by -2.9 and -6.1 mV at typical and fast_cold_high.
+
+stage_op itself judges the third and fourth conversions. At slow_hot_low the CMFB is still settling there from the bench's starting point (CMFB at 0.97 V, where VBREF is 0.934 V), so it reports 1.6385 V, and at fast_cold_high 1.6547 V from above. At typical it reports 1.6466 V (all three `signoff sim signoff/stage.toml stage_op --schematic --corner C`).
+
+Note that the stage_op deck can land on a false solution. With the 0.42 um switches but without CV, the typical run jumped at a fall of P1E to VCMI = 4.19 V and 745 V at the top of RT, and stayed there. The same netlist with method=gear, or with CV, ran clean. Such a run shows it in its figures, a residue far from 0.6 V and a supply current of -22 mA from VDD.
 
 ## Output common-mode mismatch budget
 
-The SC CMFB holds CMFB at VBREF plus the output common-mode error, so any difference between the gate voltage that the sense device needs and VBREF reaches the output one to one. We budget a sigma of 10 mV for it, a third of what is left of the 50 mV window after about 20 mV of systematic offset.
+The SC CMFB holds CMFB at VBREF plus the output common-mode error, so any difference between the gate voltage that the sense device needs and VBREF reaches the output one to one. We budget a sigma of 10 mV for it, a third of what is left of the 50 mV window after the 20 mV of systematic offset that the cell had when the budget was set. It now has 4 mV at most.
 
 IBIAS and VBP errors reach the OTA and its replica alike, because the replica is the OTA at a quarter of the current in every branch (loads, fixed tail and sense device), so their effect cancels. What remains is the threshold mismatch of the sense devices, the fixed tails and the loads. reigm predicts it from the Pelgrom coefficients of its tables, with each threshold weighted by gm over the sense device's gm of its own half, and takes the largest replica ratio (the least current) that meets the budget. The sensitivities below were measured in a probe run, by shifting each device's threshold by 1 mV in the typical ota_ac deck (an alter of delvto, not kept as a test).
 
@@ -102,7 +128,7 @@ IBIAS and VBP errors reach the OTA and its replica alike, because the replica is
 | M6R | 16 | 2.06 | -1.01 | 2.1 |
 | the bias and replica branches | | | below 0.025 | |
 
-The root sum is 9.1 mV, and reigm's prediction in sizing/ota.json is 9.0 mV. The 30 fixed-seed samples of ota_ocm_samples gave a sigma of 9.1 mV on the schematic (`signoff sim ... ota_ocm --schematic`, 1.655 to 1.691 V) and 8.5 mV on the extracted layout (the sign-off run, 1.657 to 1.695 V, mean 1.671 V), all inside the row. A replica at 1/6 of the current would have given 12.2 mV and one at 1/8 15.4 mV, so the replica takes 2.9 uA of the budget.
+The root sum is 9.1 mV, and reigm's prediction in sizing/ota.json is 9.0 mV. The 30 fixed-seed samples of ota_ocm_samples gave a sigma of 9.0 mV on the schematic (`signoff sim signoff/stage.toml ota_ocm --schematic --corner typical`, 1.634 to 1.669 V, mean 1.651 V) and 9.3 mV on the extracted layout (`signoff sim signoff/stage.toml ota_ocm --samples 30`, 1.635 to 1.675 V, mean 1.650 V), all inside the row. With the earlier 2 um switches the extracted samples had a mean of 1.671 V and a sigma of 8.5 mV. A replica at 1/6 of the current would have given 12.2 mV and one at 1/8 15.4 mV, so the replica takes 2.9 uA of the budget.
 
 ## Faults
 

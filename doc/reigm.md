@@ -156,9 +156,9 @@ The bias comes from IBIAS alone. The IBIAS diode MB1 has two fingers, so each NM
 
 The resistors are res_xhigh_po_0p69 segments of at most 40 um. Each replica diode is whole fingers and so runs slightly off the density of the device it copies, and its resistor also absorbs that VGS difference at the sizing corner.
 
-The CMFB is the classic switched-capacitor circuit. Cc (CCA, CCB) ties each output to CMFB. Cr (CRA, CRB) sits between VCM and VBREF in P1 and beside Cc in P2, through transmission gates on the output side and NMOS switches on the CMFB side. The cell makes P1B and P2B with two inverters of its own.
+The CMFB is the classic switched-capacitor circuit. Cc (CCA, CCB) ties each output to CMFB. Cr (CRA, CRB) sits between VCM and VBREF in P1 and beside Cc in P2, through transmission gates on the output side and NMOS switches on the CMFB side. The switches are one finger of the kit's least width, 0.42 um (the design choice switch_width), because the charge they leave on Cr reaches the output common mode one to one. The cell makes P1B and P2B with two inverters of its own. A 250 fF MIM capacitor (CV, the choice vcmi_cap) holds VCMI, which feeds the replica and takes the kick of the stage's summing-node reset.
 
-Every transistor is drawn as fingers of the 2 um table width, each finger its own instance. The kit bins its models by the whole W of an instance, so a single 20 um device would use another bin than the tables. In a probe run, a 10-finger device drawn as W = 20, nf = 10 carried 16% more current at the same VGS than ten 2 um fingers. The predictions also give the output common mode of the continuous-time bench, from the replica's VBREF and the gate voltage that the sense device needs.
+Every transistor but the CMFB switches, which reigm does not look up, is drawn as fingers of the 2 um table width, each finger its own instance. The kit bins its models by the whole W of an instance, so a single 20 um device would use another bin than the tables. In a probe run, a 10-finger device drawn as W = 20, nf = 10 carried 16% more current at the same VGS than ten 2 um fingers. The predictions also give the output common mode of the continuous-time bench, from the replica's VBREF and the gate voltage that the sense device needs.
 
 ## OTA sizing
 
