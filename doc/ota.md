@@ -134,7 +134,7 @@ The root sum is 9.1 mV, and reigm's prediction in sizing/ota.json is 9.0 mV. The
 
 | fault | patch | expected | result |
 |---|---|---|---|
-| cmfb_quarter_width | M6 fingers of 0.5 um in sizing/ota.json | spec:ota_ocm fails | caught: ocm_v moved to 1.883, 1.948 and 1.819 V (typical, slow_hot_low, fast_cold_high) |
+| cmfb_quarter_width | M6 fingers of 0.5 um in sizing/ota.json | spec:output_cm of the stage fails (Stage, Results) | on the extracted cell alone, ota_ocm moved to 1.883, 1.948 and 1.819 V (typical, slow_hot_low, fast_cold_high), outside its row too |
 | input_pair_min_length | M1 at L = 0.5 um in sizing/ota.json | spec:ota_gain, not expected to fail | not caught: the gain fell to 70.5, 68.9 and 72.4 dB, above the 60 dB row, so it stands in signoff/pending |
 
-The results of input_pair_min_length are from the faults group of the sign-off run of .ci/run, which applies each patch to a copy, rebuilds the schematic and the layout with `make -B xschem/ota.sch build/netlist/ota.spice build/gds/ota.gds`, extracts it and runs the row's bench. Those of cmfb_quarter_width are from the same steps on the present sizing, ending in `signoff sim signoff/stage.toml ota_ocm --corner C` on the extracted cell.
+The results of input_pair_min_length are from the faults group of the sign-off run of .ci/run, which applies each patch to a copy, rebuilds the schematic and the layout with `make -B xschem/ota.sch build/netlist/ota.spice build/gds/ota.gds`, extracts it and runs the row's bench. The figures of cmfb_quarter_width are from the same steps on the present sizing, ending in `signoff sim signoff/stage.toml ota_ocm --corner C` on the extracted cell. Its fault entry now rebuilds the stage and is judged at the stage's output_cm row.

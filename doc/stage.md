@@ -30,12 +30,12 @@ The stage samples the differential input on the MDAC array and on the four compa
 
 ## Switches
 
-Every switch has fingers of 2 um at L = 0.5 um, one finger per capacitor unit of 125 fF, so each group's time constant is the same.
+Every switch but the summing-node reset has fingers of 2 um at L = 0.5 um, one finger per capacitor unit of 125 fF, so each group's time constant is the same. The summing-node reset is one finger of 0.42 um, because the charge it leaves on VCMI when P1E falls reaches the OTA's VBREF just before the CMFB samples it (OTA, Systematic output common mode).
 
 | switch | devices | between | phase |
 |---|---|---|---|
 | input sampling | transmission gate, 1 finger each (4 for the A group) | INP or INN and each bottom plate | P1, P1B |
-| summing-node reset | NMOS, 1 finger | SUMP, SUMN and VCMI | P1E |
+| summing-node reset | NMOS, 1 finger of 0.42 um | SUMP, SUMN and VCMI | P1E |
 | feedback flip | transmission gate, 1 finger | BFP and OUTP, BFN and OUTN | P2, P2B |
 | DAC | two transmission gates per group and side, 1 finger (4 for the A group) | each Cs plate and REFP or REFN | P2 and the comparator's decision |
 | DAC drivers | NAND and inverter per comparator and level, 1 finger | | P2 with OUT or OUTB |
@@ -102,6 +102,8 @@ The figures are from the schematic, in the sign-off run (`make signoff`) of the 
 | residue_gain | 7.92 to 8.08 | 7.981 | 7.979 | 7.980 |
 | settling (% of full scale) | -0.2 to 0.2 | -0.0010 | -0.0022 | -0.0002 |
 | sampling_tau (ns) | 40 | 1.45 | 2.26 | 1.14 |
+
+With the OTA's CMFB switches and the summing-node reset at 0.42 um and the capacitor on VCMI (OTA, Systematic output common mode), stage_op gave ocm_v of 1.6466, 1.6385 and 1.6547 V (`signoff sim signoff/stage.toml stage_op --schematic --corner C`). At slow_hot_low and fast_cold_high the judged conversions are still settling from the bench's starting point, and after eight conversions the stage sits at 1.6472, 1.6464 and 1.6484 V.
 
 The gain is 0.25% under 8 at every corner. Most of it is the OTA's finite loop gain: 1/(beta A) is 0.17% with beta = 0.118 and 74 dB. Settling leaves under 0.003% on the schematic, where P2 lasts about 750 ns. The planted fault cmfb_quarter_width (the OTA's sense device at a quarter width) moved ocm_v to 1.78 to 1.90 V and was caught at output_cm on the schematic.
 
