@@ -110,7 +110,7 @@ The cell now draws each CMFB switch as one finger of 0.42 um (the design choice 
 
 stage_op itself judges the third and fourth conversions. At slow_hot_low the CMFB is still settling there from the bench's starting point (CMFB at 0.97 V, where VBREF is 0.934 V), so it reports 1.6385 V, and at fast_cold_high 1.6547 V from above. At typical it reports 1.6466 V (all three `signoff sim signoff/stage.toml stage_op --schematic --corner C`).
 
-Note that the stage_op deck can land on a false solution. With the 0.42 um switches but without CV, the typical run jumped at a fall of P1E to VCMI = 4.19 V and 745 V at the top of RT, and stayed there. The same netlist with method=gear, or with CV, ran clean. Such a run shows it in its figures, a residue far from 0.6 V and a supply current of -22 mA from VDD.
+Note that the stage_op deck can land on a false solution. With the 0.42 um switches but without CV, the typical run jumped at a fall of P1E to VCMI = 4.19 V and 745 V at the top of RT, and stayed there. The same netlist with method=gear, or with CV, ran clean. Such a run shows it in its figures: a residue far from 0.6 V and a supply current of -22 mA from VDD.
 
 ## Output common-mode mismatch budget
 
