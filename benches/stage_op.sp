@@ -36,9 +36,11 @@ xdut vdd vss inp inn outp outn refp refn vcm ibias clk d2 d1 d0 a b c d stage
 cloadp outp 0 {cload}
 cloadn outn 0 {cload}
 
-* The summing nodes and the CMFB node have no DC path, so they start near
-* their settled values.
-.ic v(xdut.sump)=1.25 v(xdut.sumn)=1.25 v(xdut.cmfb)=0.97 v(outp)={vcm} v(outn)={vcm}
+* The summing nodes and the CMFB node have no DC path, so they start at
+* VCMI and VBREF, which an operating point finds first.
+.param sum_start = 1.25
+.param cmfb_start = 0.97
+.ic v(xdut.sump)={sum_start} v(xdut.sumn)={sum_start} v(xdut.cmfb)={cmfb_start} v(outp)={vcm} v(outn)={vcm}
 
 * The delay cells of the clock generator need the tighter truncation error:
 * with the default, steps of 1 ns already move their edges by several ns.
@@ -46,6 +48,12 @@ cloadn outn 0 {cload}
 
 .control
 set num_threads=1
+op
+let vcmi_start = v(xdut.vcmi)
+let vbref_start = v(xdut.xota.vbref)
+alterparam sum_start = $&vcmi_start
+alterparam cmfb_start = $&vbref_start
+reset
 let stop = first + (warmup + judged)*period + 0.1*period
 tran 1n $&stop 0 2n
 

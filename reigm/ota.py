@@ -35,8 +35,8 @@ CHOICES = {
 }
 VDD_OF_CORNER = {"tt": "typical", "ss": "low", "ff": "high"}
 
-# output common-mode sigma budget (V) where a requirement gives none: a third
-# of the 50 mV window less about 20 mV of systematic offset from the SC CMFB
+# output common-mode sigma budget (V) where a requirement gives none: 3 sigma
+# of it leaves 20 mV of the 50 mV window to the SC CMFB's systematic offset
 OCM_SIGMA = 0.010
 
 # OTA over VBREF replica current, tried from the smallest replica up

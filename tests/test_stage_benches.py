@@ -55,7 +55,10 @@ def stage(body, edges, p2=True):
     """A stand-in stage cell: body, P2 over the conversions between edges, and the internal nets
     that the decks' .ic lines name."""
     phase = amplify_phase(edges) if p2 else "vstand_p2 p2 0 0"
-    return "\n".join([f".subckt stage {PORTS}", phase,
+    # the decks read VCMI and the OTA's VBREF from an operating point
+    return "\n".join([".subckt standin_ota ground", "vstand_vbref vbref ground 0.95", ".ends",
+                      f".subckt stage {PORTS}", phase, "xota 0 standin_ota",
+                      "vstand_vcmi vcmi 0 1.3",
                       "rstand_sump sump 0 1meg", "rstand_sumn sumn 0 1meg",
                       "rstand_cmfb cmfb 0 1meg",
                       # phases that only stage_op's waveform file names
