@@ -1,5 +1,6 @@
 Stage residue: gain in every code bin and settling of the largest residue steps
-* Sixteen conversions in one run, two inputs in each of the eight code bins.
+* Sixteen conversions in one run, two inputs in each of the eight code bins,
+* after a first conversion that is not judged.
 * The four in the outermost bins sit just inside their edges, and their CLK
 * period is stretched so that P2 lasts about 5 us. Up to the time where a
 * normal P2 ends they are normal conversions, so their residue there counts
@@ -18,7 +19,9 @@ Stage residue: gain in every code bin and settling of the largest residue steps
 .param vin13 = -0.98 vin14 = -0.80 vin15 = 0.80 vin16 = 0.98
 
 * CLK rising edges; the last four conversions are long
-.param t1 = {first}
+* a first conversion at vin1 lets the stage settle from its operating point
+.param t0 = {first}
+.param t1 = {t0 + period}
 .param t2 = {t1 + period} t3 = {t2 + period} t4 = {t3 + period} t5 = {t4 + period}
 .param t6 = {t5 + period} t7 = {t6 + period} t8 = {t7 + period} t9 = {t8 + period}
 .param t10 = {t9 + period} t11 = {t10 + period} t12 = {t11 + period} t13 = {t12 + period}
@@ -62,6 +65,7 @@ ibias bias ibias {ibias}
 
 * only the rising edges of CLK count
 vclk clk 0 pwl(0 0
++ {t0} 0 {t0 + 2n} {vdd} {t0 + 500n} {vdd} {t0 + 502n} 0
 + {t1} 0 {t1 + 2n} {vdd} {t1 + 500n} {vdd} {t1 + 502n} 0
 + {t2} 0 {t2 + 2n} {vdd} {t2 + 500n} {vdd} {t2 + 502n} 0
 + {t3} 0 {t3 + 2n} {vdd} {t3 + 500n} {vdd} {t3 + 502n} 0

@@ -132,10 +132,10 @@ def test_stage_op_without_the_stage_cell_fails(tmp_path):
         spice.run(stand_in_deck("stage_op", r"^$^", "* no stage"), tmp_path)
 
 
-# stage_residue: twelve normal conversions from 50 ns, then four long ones
+# stage_residue: a warm-up conversion from 50 ns, twelve normal conversions, then four long ones
 
-EDGES = ([FIRST + index * PERIOD for index in range(13)]
-         + [FIRST + 12 * PERIOD + index * LONG for index in range(1, 5)])
+EDGES = ([FIRST + PERIOD + index * PERIOD for index in range(13)]
+         + [FIRST + 13 * PERIOD + index * LONG for index in range(1, 5)])
 # the deck's own inputs, vin1 to vin16
 INPUTS = [float(value) for _, value in sorted(
     ((int(number), value) for number, value in

@@ -102,13 +102,13 @@ In steady state the SC CMFB holds Cr at VCM minus VBREF as they stood when P1 fe
 | summing-node reset (SRP, SRN) | stage_op | +17.0 | +10.4 | +23 |
 | output reset (SON, SOP) | stage_op | -0.3 | -0.1 | |
 | feedback flip (SF) | stage_op | -0.6 | | |
-| the OTA's P1 and P2 through sharp comparators | stage_op | -20 | -2.0 | -41 |
+| the OTA's P1 and P2 with near-instant edges | stage_op | -20 | -2.0 | -41 |
 
 At fast_cold_high the stage's last conversions scatter by about 4 mV, so those figures are rounded to the millivolt. The terms of the four switches are large and of both signs, and they leave about +22 mV in the cell alone. In the stage the summing-node reset took most of it back. When P1E falls, its two NMOS switches leave their channel charge on VCMI, and VCMI dropped by 0.25 V. VCMI drives the gate of the replica's input device M1R, so VBREF rose by about 14 mV in the 5 ns before P1 fell and S1B sampled it (1 mV with an ideal reset). The two terms cancelled within a few mV at every corner, but the result moved by up to 41 mV with the speed of the clock edges.
 
 The cell now draws each CMFB switch as one finger of 0.42 um (the design choice switch_width), which cuts its channel and overlap charge by about five, and its few kOhm still settle 50 fF within a few ns. CV holds VCMI (the choice vcmi_cap, 250 fF), and the stage draws its summing-node reset at 0.42 um too. With these the stage settles at 1.6472, 1.6464 and 1.6484 V (typical, slow_hot_low, fast_cold_high, eight conversions of the stage_op deck on the schematic), and sharp edges move it by -2.9 and -6.1 mV at typical and fast_cold_high.
 
-stage_op itself judges the third and fourth conversions. At slow_hot_low the CMFB is still settling there from the bench's starting point (CMFB at 0.97 V, where VBREF is 0.934 V), so it reports 1.6385 V, and at fast_cold_high 1.6547 V from above. At typical it reports 1.6466 V (all three `signoff sim signoff/stage.toml stage_op --schematic --corner C`).
+stage_op itself judges the third and fourth conversions. It now starts the CMFB node at VBREF and the summing nodes at VCMI, both from an operating point, and reports 1.6482, 1.6470 and 1.6477 V (typical, slow_hot_low, fast_cold_high, `signoff sim signoff/stage.toml stage_op --schematic --corner C`), its two judged conversions within 1.2 mV of each other. From the earlier fixed start (CMFB at 0.97 V, where VBREF is 0.934 V at slow_hot_low) it reported 1.6385 V there, still settling.
 
 Note that the stage_op deck can land on a false solution. With the 0.42 um switches but without CV, the typical run jumped at a fall of P1E to VCMI = 4.19 V and 745 V at the top of RT, and stayed there. The same netlist with method=gear, or with CV, ran clean. Such a run shows it in its figures: a residue far from 0.6 V and a supply current of -22 mA from VDD.
 

@@ -69,7 +69,7 @@ On the schematic the clock generator is quicker than when extracted, because its
 |---|---|---|
 | sampling_switch | three copies of the array, each P side sampled from a full reference step at the lowest, middle and highest input | tau_ns (the sampling_tau row) |
 | stage_op | four conversions at +0.3 and -0.3 V (both signs of A), the last two judged | supply_ua, the sum of what each of VDD, REFP, REFN, VCM and the IBIAS source delivers on average over the judged conversions, a source that receives current counting zero (supply_current); ocm_v, (OUTP + OUTN)/2 2 ns before P2 falls, the judged conversion furthest from 1.65 V (output_cm); the per-source currents, and ocm and residue of each judged conversion |
-| stage_residue | sixteen conversions, two in each code bin, at least 50 mV inside each comparator threshold; the four of the outer bins (-0.98, -0.80, +0.80, +0.98 V) have a CLK period of 5.5 us, so their P2 lasts about 5 us | gain, the bin slope furthest from 8 (residue_gain); settle_pct, the residue when a normal P2 would end less the residue at the end of the long P2, in percent of the 2 V full scale, the signed one of largest magnitude (settling); the input, code and residue of every conversion and each bin's slope |
+| stage_residue | a first conversion that is not judged, then sixteen, two in each code bin, at least 50 mV inside each comparator threshold; the four of the outer bins (-0.98, -0.80, +0.80, +0.98 V) have a CLK period of 5.5 us, so their P2 lasts about 5 us | gain, the bin slope furthest from 8 (residue_gain); settle_pct, the residue when a normal P2 would end less the residue at the end of the long P2, in percent of the 2 V full scale, the signed one of largest magnitude (settling); the input, code and residue of every conversion and each bin's slope |
 
 The summing nodes and the CMFB node have no DC path, so both stage benches start them near their settled values (.ic). The clock generator's delay cells need a tight truncation error: with ngspice's default, steps of 1 ns already moved their edges by several ns and once removed the gap from LBCD to P2 altogether, so the stage benches run with `trtol=1` and steps of at most 2 ns, which gave the same codes and residues within 0.5 mV as steps of 0.25 ns, and ocm_v within 2 mV. KLU cuts a run by about a third.
 
@@ -103,7 +103,7 @@ The figures are from the schematic, in the sign-off run (`make signoff`) of the 
 | settling (% of full scale) | -0.2 to 0.2 | -0.0010 | -0.0022 | -0.0002 |
 | sampling_tau (ns) | 40 | 1.45 | 2.26 | 1.14 |
 
-With the OTA's CMFB switches and the summing-node reset at 0.42 um and the capacitor on VCMI (OTA, Systematic output common mode), stage_op gave ocm_v of 1.6466, 1.6385 and 1.6547 V (`signoff sim signoff/stage.toml stage_op --schematic --corner C`). At slow_hot_low and fast_cold_high the judged conversions are still settling from the bench's starting point, and after eight conversions the stage sits at 1.6472, 1.6464 and 1.6484 V.
+With the OTA's CMFB switches and the summing-node reset at 0.42 um and the capacitor on VCMI (OTA, Systematic output common mode), and the benches starting the CMFB node at VBREF, stage_op gave ocm_v of 1.6482, 1.6470 and 1.6477 V and supply_ua of 30.4, 29.5 and 31.5 uA (`signoff sim signoff/stage.toml stage_op --schematic --corner C`), so the systematic part of the output common mode is under 3 mV at every corner.
 
 The gain is 0.25% under 8 at every corner. Most of it is the OTA's finite loop gain: 1/(beta A) is 0.17% with beta = 0.118 and 74 dB. Settling leaves under 0.003% on the schematic, where P2 lasts about 750 ns. The planted fault cmfb_quarter_width (the OTA's sense device at a quarter width) moved ocm_v to 1.78 to 1.90 V and was caught at output_cm on the schematic.
 
