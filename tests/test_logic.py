@@ -26,17 +26,17 @@ def tiny():
     return cell
 
 
-def netlist(folder):
+def netlist(folder, cell="tiny"):
     if shutil.which("xschem") is None:
         pytest.fail("xschem is not installed")
     environment = dict(os.environ)
     environment.setdefault("PDK", "sky130A")
     result = subprocess.run(
         ["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(ROOT / "xschem" / "xschemrc"),
-         "--tcl", "set lvs_netlist 1", "-o", str(folder), "-N", "tiny.spice",
-         str(folder / "xschem" / "tiny.sch")],
+         "--tcl", "set lvs_netlist 1", "-o", str(folder), "-N", f"{cell}.spice",
+         str(folder / "xschem" / f"{cell}.sch")],
         cwd=ROOT, env=environment, capture_output=True, text=True, stdin=subprocess.DEVNULL)
-    path = folder / "tiny.spice"
+    path = folder / f"{cell}.spice"
     if result.returncode != 0 or not path.is_file():
         pytest.fail(f"xschem wrote no netlist:\n{result.stdout}{result.stderr}")
     return path.read_text()
@@ -128,3 +128,71 @@ def test_refused_write_leaves_no_file(tmp_path):
     with pytest.raises(OutputError, match="layout is not a folder"):
         tiny().write(tmp_path)
     assert sorted(path.name for path in tmp_path.rglob("*")) == ["layout"]
+
+
+# cells of blocks: another cell's symbol with its pins on nets
+
+ENCODER_PINS = {"VDD": "VDD", "VSS": "VSS", "A": "A", "B": "B", "C": "C", "D": "D",
+                "D2": "D2", "D1": "D1", "D0": "X"}
+
+
+def with_block(pins=None, open=(), y="Y"):
+    cell = logic.Cell("tinyblock", source="tests/test_logic.py",
+                      ports=[("VDD", "inout"), ("VSS", "inout"), ("A", "in"), ("B", "in"), ("C", "in"),
+                             ("D", "in"), ("D2", "out"), ("D1", "out"), ("Y", "out")])
+    cell.block("XENC", "encoder", pins or ENCODER_PINS, open=open)
+    cell.group("gates")
+    cell.inverter("I1", "X", y)
+    return cell
+
+
+def test_block_is_an_instance_of_its_cell_in_the_netlist(tmp_path):
+    # xschem finds the encoder's symbol and schematic in the project's xschem folder
+    with_block().write(tmp_path)
+    text = netlist(tmp_path, "tinyblock")
+    lines = text.splitlines()
+    top = lines[lines.index(next(line for line in lines if line.startswith(".subckt tinyblock"))):]
+    # pins in the order of the encoder's own subcircuit line
+    assert "XENC VDD VSS A B C D D2 D1 X encoder" in top[:top.index(".ends")]
+    assert any(line.startswith(".subckt encoder VDD VSS A B C D D2 D1 D0") for line in lines)
+    # a cell of blocks has no layout record, since the logic generator draws transistors only
+    assert not (tmp_path / "layout" / "tinyblock.json").exists()
+
+
+def test_block_pins_must_be_its_cells_ports():
+    pins = dict(ENCODER_PINS)
+    del pins["D0"]
+    with pytest.raises(logic.LogicError, match="should be the ports of encoder"):
+        with_block(pins)
+
+
+def test_block_of_a_cell_without_a_symbol_is_refused():
+    cell = logic.Cell("tiny", ports=PORTS, source="tests/test_logic.py")
+    with pytest.raises(logic.LogicError, match="nokit_cell has no symbol"):
+        cell.block("XNONE", "nokit_cell", {"A": "A"})
+
+
+def test_net_that_only_reaches_block_inputs_is_refused():
+    # A, an input of the encoder, comes from an internal net that nothing drives
+    pins = dict(ENCODER_PINS, A="FLOAT", B="FLOAT")
+    cell = with_block(pins)
+    cell.ports = [port for port in cell.ports if port[0] not in ("A", "B")]
+    with pytest.raises(logic.LogicError, match="net FLOAT only reaches gates"):
+        cell.check()
+
+
+def test_block_output_alone_on_its_net_needs_to_be_open():
+    pins = dict(ENCODER_PINS, D1="SPARE")
+    for open, refused in (((), True), (["D1"], False)):
+        cell = with_block(pins, open=open)
+        cell.ports = [port for port in cell.ports if port[0] != "D1"]
+        if refused:
+            with pytest.raises(logic.LogicError, match="net SPARE has a single terminal"):
+                cell.check()
+        else:
+            cell.check()
+
+
+def test_open_pin_must_be_a_port_of_the_block():
+    with pytest.raises(logic.LogicError, match="open pin SPARE is not a port of encoder"):
+        with_block(open=["SPARE"])

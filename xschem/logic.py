@@ -41,7 +41,7 @@ COLUMNS = 8
 BLOCK_PITCH = 400
 
 SYMBOL_FOLDER = Path(__file__).resolve().parent
-PIN_BOX = re.compile(r"^B 5 (\S+) (\S+) (\S+) (\S+) \{name=(\w+) dir=\w+\}", re.MULTILINE)
+PIN_BOX = re.compile(r"^B 5 (\S+) (\S+) (\S+) (\S+) \{name=(\w+) dir=(in|out|inout)\}", re.MULTILINE)
 
 
 class LogicError(ValueError):
@@ -153,7 +153,8 @@ class Cell:
         check_net(name, "block")
         if not isinstance(cell, str) or not CELL.match(cell):
             raise LogicError(f"{name}: cell name {cell!r} must be lower-case letters, digits and underscores")
-        ports = [port for port, _ in symbol_pins(cell)]
+        directions = {port: direction for port, _, direction in symbol_pins(cell)}
+        ports = list(directions)
         if not isinstance(pins, dict) or set(pins) != set(ports):
             given = ", ".join(sorted(pins)) if isinstance(pins, dict) else repr(pins)
             raise LogicError(f"{name}: pins {given} should be the ports of {cell}, {', '.join(ports)}")
@@ -165,7 +166,8 @@ class Cell:
         if name in self.devices or name in self.blocks:
             raise LogicError(f"device {name} is added twice")
         self.claim([name])
-        self.blocks[name] = {"cell": cell, "pins": dict(pins), "open": {pins[port] for port in open}}
+        self.blocks[name] = {"cell": cell, "pins": dict(pins), "directions": directions,
+                             "open": {pins[port] for port in open}}
 
     def claim(self, instances):
         for instance in instances:
@@ -212,9 +214,10 @@ class Cell:
                 copies = device["fingers"]
                 result += [(device["drain"], "channel")] * copies + [(device["source"], "channel")] * copies
                 result += [(device["gate"], "gate")] * copies + [(BODIES[device["kind"]], "body")] * copies
-        # a block's pin may drive its net, as an output of the cell does
+        # a block's output or inout pin may drive its net; its input only loads it
         for block in self.blocks.values():
-            result += [(net, "block") for net in block["pins"].values()]
+            result += [(net, "gate" if block["directions"][port] == "in" else "block")
+                       for port, net in block["pins"].items()]
         return result
 
     def check(self):
@@ -292,7 +295,7 @@ class Cell:
         for index, (name, block) in enumerate(self.blocks.items()):
             x = DEVICE_ORIGIN[0] + BLOCK_PITCH * index
             lines.append(f"C {{{block['cell']}.sym}} {x} {y + BLOCK_PITCH // 2} 0 0 {{name={name}}}")
-            for port, (dx, dy) in symbol_pins(block["cell"]):
+            for port, (dx, dy), _ in symbol_pins(block["cell"]):
                 labels += 1
                 flip = 1 if dx > 0 else 0
                 lines.append(f"C {{devices/lab_pin.sym}} {x + dx} {y + BLOCK_PITCH // 2 + dy} 0 {flip} "
@@ -343,7 +346,7 @@ class Cell:
 
 
 def symbol_pins(cell):
-    """(port, offset) of each pin box of xschem/CELL.sym, in the symbol's order."""
+    """(port, offset, direction) of each pin box of xschem/CELL.sym, in the symbol's order."""
     path = SYMBOL_FOLDER / f"{cell}.sym"
     try:
         text = path.read_text()
@@ -351,8 +354,9 @@ def symbol_pins(cell):
         raise LogicError(f"cell {cell} has no symbol {path}: {problem.strerror}") from None
     pins = []
     for match in PIN_BOX.finditer(text):
-        left, top, right, bottom, name = match.groups()
-        pins.append((name, (round((float(left) + float(right)) / 2), round((float(top) + float(bottom)) / 2))))
+        left, top, right, bottom, name, direction = match.groups()
+        pins.append((name, (round((float(left) + float(right)) / 2), round((float(top) + float(bottom)) / 2)),
+                     direction))
     if not pins:
         raise LogicError(f"symbol {path} has no pin")
     return pins
