@@ -59,7 +59,7 @@ These are `signoff sim signoff/stage.toml sampling_switch --schematic` (the arra
 
 ![Phases and residue of one conversion at typical](figures/stage_conversion.png)
 
-The figure is drawn by doc/figures/stage_conversion.py from the waveforms that stage_op writes (conversion.txt in its run folder), here the last conversion of stage_op at typical in the sign-off run of Results: an input of -0.3 V, code 3 (A low, C and D high), residue +0.6 V. While PR shorts the outputs they sit near 1.78 V. The common mode of P1 is not judged, and once P2 puts Cr back beside Cc it returns to about 1.65 V within a few tens of ns.
+The figure is drawn by doc/figures/stage_conversion.py from the waveforms that stage_op writes (conversion.txt in its run folder), here the last conversion of stage_op at typical in the sign-off run of Results (commit 18341b1): an input of -0.3 V, code 3 (A low, C and D high), residue +0.6 V. While PR shorts the outputs they sit near 1.68 V. The common mode of P1 is not judged, and once P2 puts Cr back beside Cc it returns to about 1.65 V.
 
 On the schematic the clock generator is quicker than when extracted, because its delays are set by the wiring as much as by the devices (doc/clock.md). P1 lasts about 215 ns here and P2 about 750 ns. The gaps are about 5 (P1E to P1), 7 (P1 to LA), 10 (LA to SW), 15 (SW to LBCD) and 10 ns (LBCD to P2), so SW to LBCD is under the 16.7 ns that the extracted clock generator meets. The stage benches judge the schematic as it is.
 
@@ -77,7 +77,7 @@ An outer-bin conversion is a normal one until its P2 would end, since nothing be
 
 ## Current
 
-Each block's average current over the judged conversions of stage_op, from a probe run of the same deck in which each cell's VDD pin has its own 0 V source (not a bench; the deck with those sources is not kept).
+Each block's average current over the judged conversions of stage_op, from a probe run of the deck in which each cell's VDD pin has its own 0 V source (not a bench; the deck with those sources is not kept). The probe ran on the first drawing of the stage, before the CMFB change of Results; the sign-off totals have moved by 0.1 to 0.2 uA since (30.4, 29.5 and 31.5 uA).
 
 | block | plan (uA) | typical | slow_hot_low | fast_cold_high |
 |---|---|---|---|---|
@@ -93,20 +93,27 @@ REFN receives what REFP delivers less the DAC's net charge, so it counts zero. T
 
 ## Results
 
-The figures are from the schematic, in the sign-off run (`make signoff`) of the commit that added this document, where the stage has no layout yet and each row is judged on the schematic. sampling_tau is on the extracted array.
+The figures are from the sign-off run of a clean CI run (`.ci/run` on commit 18341b1, on two cores), where the stage has no layout yet and each of its rows is judged on its schematic. sampling_tau is on the extracted array.
 
 | row | limit | typical | slow_hot_low | fast_cold_high |
 |---|---|---|---|---|
-| supply_current (uA) | 40 | 30.6 | 29.6 | 31.6 |
-| output_cm (V) | 1.60 to 1.70 | 1.646 | 1.637 | 1.654 |
-| residue_gain | 7.92 to 8.08 | 7.981 | 7.979 | 7.980 |
-| settling (% of full scale) | -0.2 to 0.2 | -0.0010 | -0.0022 | -0.0002 |
+| supply_current (uA) | 40 | 30.4 | 29.5 | 31.5 |
+| output_cm (V) | 1.60 to 1.70 | 1.6482 | 1.6470 | 1.6477 |
+| residue_gain | 7.92 to 8.08 | 7.984 | 7.964 | 7.987 |
+| settling (% of full scale) | -0.2 to 0.2 | 0.0008 | -0.0024 | 0.0001 |
 | sampling_tau (ns) | 40 | 1.45 | 2.26 | 1.14 |
 
-With the OTA's CMFB switches and the summing-node reset at 0.42 um and the capacitor on VCMI (OTA, Systematic output common mode), and the benches starting the CMFB node at VBREF, stage_op gave ocm_v of 1.6482, 1.6470 and 1.6477 V and supply_ua of 30.4, 29.5 and 31.5 uA (`signoff sim signoff/stage.toml stage_op --schematic --corner C`), so the systematic part of the output common mode is under 3 mV at every corner.
+The systematic part of the output common mode is under 3 mV at every corner, with the OTA's CMFB switches and the summing-node reset at 0.42 um and the capacitor on VCMI (OTA, Systematic output common mode). Before those changes the same bench gave 1.646, 1.637 and 1.654 V, two terms of about 20 mV and opposite sign that cancelled by chance. In the same run the OTA alone (ota_ocm, extracted) settled at 1.6501, 1.6487 and 1.6534 V, and over its 30 mismatch samples at typical at a mean of 1.6499 V with a sigma of 9.3 mV (1.635 to 1.675 V).
 
-The gain is 0.25% under 8 at every corner. Most of it is the OTA's finite loop gain: 1/(beta A) is 0.17% with beta = 0.118 and 74 dB. Settling leaves under 0.003% on the schematic, where P2 lasts about 750 ns. The planted fault cmfb_quarter_width (the OTA's sense device at a quarter width) moved ocm_v to 1.78 to 1.90 V and was caught at output_cm on the schematic.
+The gain is 0.2 to 0.45% under 8. Most of it is the OTA's finite loop gain: 1/(beta A) is 0.17% with beta = 0.118 and 74 dB. At typical and fast_cold_high the eight bins agree within 0.002. At slow_hot_low the outer bins differ from the middle ones (bin 0 7.964, bin 7 7.990, bins 1 to 6 7.979 to 7.980). Bin 0 holds the run's most negative residue (-0.835 V at -0.98 V), so the OTA's outputs swing furthest there at 3.0 V, but we have not separated that from the other terms of the outer bins. Settling leaves under 0.003% on the schematic, where P2 lasts about 750 ns. The planted fault cmfb_quarter_width (the OTA's sense device at a quarter width) moved ocm_v to 1.79 to 1.90 V and was caught at output_cm on the schematic.
 
 ## Run time
 
-One conversion of the whole stage takes about 16 s of one core on the schematic. In the sign-off run on two cores, stage_op took 78, 76 and 112 s and stage_residue 380, 384 and 286 s (typical, slow_hot_low, fast_cold_high), 1316 s in all against the 12 minutes that the plan gives the stage benches; the spec group as a whole went from 234 to 289 s before the stage to 896 s. stage_residue cannot lose a conversion without losing a code bin, so the plan's figure is listed in signoff/pending as missed. The fault cmfb_quarter_width reruns stage_op at the three corners.
+One conversion on its own (stage_op cut to one conversion, with its operating point and signoff's set-up, each run alone on one core) took 29.6, 25.8 and 30.6 s at typical, slow_hot_low and fast_cold_high, and each further conversion adds about 15 s.
+
+| run | typical (s) | slow_hot_low (s) | fast_cold_high (s) |
+|---|---|---|---|
+| stage_op, four conversions | 97 | 76 | 76 |
+| stage_residue, seventeen conversions, four of them with a 5.5 us period | 310 | 274 | 306 |
+
+These are from the sign-off run of the same clean CI run, two runs at a time on two cores: 1139 s in all against the 12 minutes that the plan gives the stage benches. The spec group went from 234 to 289 s before the stage to 790 s, the faults group to 221 s (cmfb_quarter_width reruns stage_op at the three corners), and the whole CI run from 914 to 1610 s. stage_residue cannot lose a conversion without losing a code bin or a settling edge, so the plan's figure is listed in signoff/pending as missed.
