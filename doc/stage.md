@@ -71,9 +71,9 @@ On the schematic the clock generator is quicker than when extracted, because its
 | stage_op | four conversions at +0.3 and -0.3 V (both signs of A), the last two judged | supply_ua, the sum of what each of VDD, REFP, REFN, VCM and the IBIAS source delivers on average over the judged conversions, a source that receives current counting zero (supply_current); ocm_v, (OUTP + OUTN)/2 2 ns before P2 falls, the judged conversion furthest from 1.65 V (output_cm); the per-source currents, and ocm and residue of each judged conversion |
 | stage_residue | a first conversion that is not judged, then sixteen, two in each code bin, at least 50 mV inside each comparator threshold; the four of the outer bins (-0.98, -0.80, +0.80, +0.98 V) have a CLK period of 5.5 us, so their P2 lasts about 5 us | gain, the bin slope furthest from 8 (residue_gain); settle_pct, the residue when a normal P2 would end less the residue at the end of the long P2, in percent of the 2 V full scale, the signed one of largest magnitude (settling); the input, code and residue of every conversion and each bin's slope |
 
-The summing nodes and the CMFB node have no DC path, so both stage benches start them near their settled values (.ic). The clock generator's delay cells need a tight truncation error: with ngspice's default, steps of 1 ns already moved their edges by several ns and once removed the gap from LBCD to P2 altogether, so the stage benches run with `trtol=1` and steps of at most 2 ns, which gave the same codes and residues within 0.5 mV as steps of 0.25 ns, and ocm_v within 2 mV. KLU cuts a run by about a third.
+The summing nodes and the CMFB node have no DC path, so both stage benches first find an operating point and then start them at its VCMI and VBREF (.ic, set with alterparam). The clock generator's delay cells need a tight truncation error. With ngspice's default, steps of up to 2 ns removed the gap from LBCD to P2 in the clock generator's own bench, and steps of up to 1 ns gave wrong codes in the stage, so the stage benches run with `trtol=1` and steps of at most 2 ns. In probe runs of four conversions on the first drawing of the stage this gave the same codes and residues within 0.5 mV as steps of 0.25 ns, and ocm_v within 2.5 mV. KLU cuts a run by about a third.
 
-An outer-bin conversion is a normal one until its P2 would end, since nothing before that knows the period. Its residue at that time counts for the gain of its bin and is compared with the final value for settling. The edge inputs are 50 mV inside the comparator thresholds: with -0.78 V, D decided wrongly at slow_hot_low on the schematic (code 1, residue -1.24 V), a threshold error of more than 30 mV that the transition bench will measure.
+An outer-bin conversion is a normal one until its P2 would end, since nothing before that knows the period. Its residue at that time counts for the gain of its bin and is compared with the final value for settling. The edge inputs are 50 mV inside the comparator thresholds: with -0.78 V, D decided wrongly at slow_hot_low on the first drawing of the schematic (code 1, residue -1.24 V), a threshold error of more than 30 mV. The transition bench (stretch row transitions, not built yet) is where such errors will be measured.
 
 ## Current
 
