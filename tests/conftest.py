@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from reigm import spice, tables
+from reigm import kit, spice, tables
 
 ROOT = Path(__file__).resolve().parents[1]
 TABLES = ROOT / "build" / "tables"
@@ -27,6 +27,10 @@ def agreements_in_background(request, tmp_path_factory):
     spice.share(JOBS)
     modules = {item.module for item in request.session.items
                if "agreement" in item.fixturenames}
+    # The threads' model cut goes to the temporary folder, which some tests move
+    # for a while, so it is made here before any of them runs.
+    if modules:
+        kit.fast_library()
     with ThreadPoolExecutor(max_workers=max(1, len(modules))) as pool:
         for module in sorted(modules, key=lambda module: module.__name__):
             folder = tmp_path_factory.mktemp(f"{module.__name__}_agreement")

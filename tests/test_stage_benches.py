@@ -220,3 +220,56 @@ def test_stage_residue_without_the_stage_cell_fails(tmp_path):
     deck = stand_in_deck("stage_residue", r"^$^", f".param vfs={VFS}\n* no stage")
     with pytest.raises(spice.SimulationError, match="unknown subckt"):
         spice.run(deck, tmp_path)
+
+
+# The gate_loads and sampling_switch decks draw the stage's switches as stand-ins of kit
+# devices, so their sizes must follow xschem/stage.sch.
+
+ROOT = BENCHES.parent
+
+
+def stage_switches():
+    """{device: (count, W, L)} of the stage's switch transistors, fingers counted."""
+    found = {}
+    for name, width, length in re.findall(r"\{name=(S[A-Z]+)(?:_\d+)? model=\w+ W=([\d.]+) L=([\d.]+)",
+                                          (ROOT / "xschem" / "stage.sch").read_text()):
+        count = found.get(name, (0,))[0]
+        found[name] = (count + 1, float(width), float(length))
+    return found
+
+
+def test_gate_loads_switches_are_the_stages():
+    stand_ins = {}
+    for line in (BENCHES / "gate_loads.sp").read_text().splitlines():
+        match = re.match(r"x(?:s([fabcd])([pn])_([np])\d*|r([pn])|f([pn])_([np])|o_([np])) .* "
+                         r"w=([\d.]+) l=([\d.]+)$", line)
+        if not match:
+            continue
+        group, side, kind, reset, flip_side, flip_kind, output, width, length = match.groups()
+        if group:
+            name = f"SS{group}{side}{kind}".upper()
+        elif reset:
+            name = f"SR{reset}".upper()
+        elif flip_side:
+            name = f"SF{flip_side}{flip_kind}".upper()
+        else:
+            name = f"SO{output}".upper()
+        count = stand_ins.get(name, (0,))[0]
+        stand_ins[name] = (count + 1, float(width), float(length))
+    stage = stage_switches()
+    compared = [name for name in stage if name.startswith(("SS", "SR", "SF", "SO"))]
+    assert len(compared) == 20 + 2 + 4 + 2
+    assert {name: stand_ins.get(name) for name in compared} == {name: stage[name] for name in compared}
+
+
+def test_sampling_switch_gates_are_the_stages():
+    text = (BENCHES / "sampling_switch.sp").read_text()
+    gate = {kind: (float(width), float(length))
+            for kind, width, length in re.findall(r"^x([np]) .* w=([\d.]+) l=([\d.]+)", text, re.M)}
+    counts = {}
+    for group in re.findall(r"^xs([fabcd])\d* in b\1 ", text, re.M):
+        counts[group] = counts.get(group, 0) + 1
+    stage = stage_switches()
+    for group in "fabcd":
+        for kind in "np":
+            assert (counts.get(group), *gate[kind]) == stage[f"SS{group}P{kind}".upper()], (group, kind)
