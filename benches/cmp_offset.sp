@@ -112,7 +112,10 @@ xd vdd vss vbn inp inn t7 t1 a phase_p1 phase_p1e phase_sw phase_lbcd out_d outb
 
 * The decisions need the tighter truncation error: with the default, D's
 * trip point moved by up to 12 mV between maximum steps of 0.25 and 2 ns.
-.option klu trtol=1
+* Without a shunt on every node, some samples' first operating point stepped
+* through values that the resistor model refuses, and one run at
+* fast_cold_high stopped with a time step too small on VBN.
+.option klu trtol=1 rshunt=1e12
 
 .control
 set num_threads=1

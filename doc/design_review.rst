@@ -41,8 +41,8 @@ Findings
        together with the MDAC, then moves its plates to the taps that A
        selects. One pair then works around zero at every threshold, and all
        four comparators are the same cell.
-     - cmp_offset at references 0 and 0.75 V (built); stage_ramp
-       transitions and stage_residue codes, not built yet
+     - cmp_offset at references 0 and 0.75 V, stage_ramp transitions and
+       stage_residue codes
    * - R2
      - At 0.375 uA per input device gm is 7.1 uS, a preamplifier gain of 3.2
        into 450 kOhm instead of 5 to 10. With 30 samples and a true sigma of
@@ -51,8 +51,8 @@ Findings
      - Budget of 7 mV random sigma and 5 mV systematic offset. The
        preamplifier has a gain of 6 or more and a time constant of 7 ns or
        less at about 1.8 uA each. The current budget was redone (34.7 uA).
-     - cmp_offset rows on the extracted comparator, met at the three corners
-       by signoff sim (doc/comparator.md). reigm's comparator sizing checks
+     - cmp_offset rows on the extracted comparator in the stage's timing
+       (doc/comparator.md). reigm's comparator sizing checks
        its offset prediction against a 30-sample Monte Carlo of the
        schematic. The comparator now stores the preamplifier's offset on its
        input capacitors, so the pair counts divided by 1 + A and a gain of 3
@@ -220,9 +220,8 @@ built yet, so the fix column gives the rule that the part will follow.
      - blocks the cmp_offset rows
      - The shortest plate-to-LA delay is set from the settling of the
        preamplifier at the fast corner.
-     - cmp_offset with the planned delays scaled to two thirds (6.7 ns for
-       A, 16.7 ns for B, C and D) at every corner; the stage's own extracted
-       delays wait for the clock generator, not built yet
+     - cmp_offset with the extracted clock generator's own delays at every
+       corner
    * - S5
      - Settling is checked on one conversion, which can be the easier of two
        residue steps. When Cf flips it brings its sampled input to the
@@ -310,5 +309,27 @@ switches and DAC levels.
      - below the bar; no row sees it yet
      - No tap decoupling. If the transition bench shows a kick, the ladder
        resistance is lowered or the gap from SW to LBCD grows.
-     - stage_ramp transitions and the kick at LBCD that it prints; not built
-       yet
+     - stage_ramp transitions, and cmp_offset's bank D with the extracted
+       ladder and the other comparators' plates
+
+Fourth review
+-------------
+
+One finding of a later reading concerns the comparators in the stage.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 12 30 15
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - F6
+     - B, C and D float from P1's fall to SW; injection overdrives their
+       preamplifiers and the ladder's kick outlasts LBCD. D's threshold sat
+       26 mV out.
+     - blocks the offset rows
+     - Outputs shorted until SW; input gates 0.42 um.
+     - cmp_offset, stage_ramp

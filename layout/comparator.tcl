@@ -47,11 +47,19 @@ set members(switch_nl) [concat [fingers ST STPLN BP SL TL] [fingers ST STPHN BP 
 set members(switch_nr) [concat [fingers SI SINN INN P1 BN] [fingers ST STNHN TL SH BN] \
     [fingers ST STNLN TH SL BN]]
 set members(switch_pl) [concat [fingers LP STPLP BP SLB TL] [fingers LP STPHP BP SHB TH] \
-    [fingers LP SIPP BP P1B INP]]
-set members(switch_pr) [concat [fingers LP SINP INN P1B BN] [fingers LP STNHP TL SHB BN] \
+    [fingers SP SIPP BP P1B INP]]
+set members(switch_pr) [concat [fingers SP SINP INN P1B BN] [fingers LP STNHP TL SHB BN] \
     [fingers LP STNLP TH SLB BN]]
 set members(storage_l) [fingers SR SRP GP P1EB PA]
 set members(storage_r) [fingers SR SRN PB P1EB GN]
+
+# Output short across PA and PB, already its own mirror image as listed.
+# Its gate inverter is split about the axis, I7N on side A and I7P on side B,
+# each with its P1ES strip facing the short.
+set members(short) [concat [fingers MSH MSHA PA P1ES SHORTA] [fingers MSH MSHH SHORTA SH SHORTM] \
+    [fingers MSH MSHL SHORTM SL SHORTB] [fingers MSH MSHB SHORTB P1ES PB]]
+set members(short_driver_n) [fingers LN I7N VSS P1EB P1ES]
+set members(short_driver_p) [fingers LP I7P P1ES P1EB VDD]
 
 set members(inverters_n) [concat [fingers LN I0N P1EB P1E VSS] [fingers LN I1N P1B P1 VSS] \
     [fingers LN I2N SELB SEL VSS]]
@@ -80,13 +88,17 @@ set members(side_b_p) [concat [fingers LP I6P VDD XB YB] [fingers LP G3PA G3_X Y
 # input pair and of the latch input face the resistors between them. The
 # tracks of a side A net and its side B net get the same neighbours, with
 # rail tracks as shields where a row has no common net to put between them.
-# PA and PB have TAIL or VSS between them.
-array set orient {input 180 storage_l 180 storage_r 180 latch_input 180 latch_p 180}
+# PA and PB have TAIL or VSS between them. Nets in braces share one track
+# height, each with its own run.
+array set orient {input 180 storage_l 180 storage_r 180 short 180 short_driver_n 180 short_driver_p 180
+    latch_input 180 latch_p 180}
 array set order {
     input,sd {VSS PA TAIL PB VSS}
     input,gate {VSS GP GN VSS}
     storage_l,sd {GP PA}
     storage_r,sd {GN PB}
+    short,sd {{PA SHORTA SHORTM SHORTB PB}}
+    short,gate {{SH SL} P1ES}
     latch_input,sd {VSS LT VSS DA DB VSS}
     latch_input,gate {VSS PB VSS PA VSS STROBE}
     latch_n,sd {VSS DA XA XB DB VSS}
@@ -129,7 +141,8 @@ proc size_ordered {group} {
 
 # As draw_group, with a rail track wherever the order names the rail. Rail
 # strips drop to the rail track nearest the fingers, and the tracks of
-# paired nets all cover the same run, so each sees the same neighbours.
+# paired nets on their own heights all cover the same run, so each sees the
+# same neighbours.
 proc draw_ordered {group x y height} {
     global members orient sd_shift gate_far ring track_pitch first_track strip_half finger_gap
     global overhang ring_clearance paired
@@ -144,14 +157,16 @@ proc draw_ordered {group x y height} {
 
     foreach side {sd gate} end [list $sd_end $gate_end] dir [list $sd_dir [expr {-$sd_dir}]] {
         set index 0
-        foreach net [info_of $group ${side}_nets] {
+        foreach slot [info_of $group ${side}_nets] {
             set slot_y [expr {$center_y + $dir * ($end + $first_track + $index * $track_pitch)}]
-            if {![info exists track_y($side,$net)]} {
-                set track_y($side,$net) $slot_y
-                set low($side,$net) 1e9
-                set high($side,$net) -1e9
+            foreach net $slot {
+                if {![info exists track_y($side,$net)]} {
+                    set track_y($side,$net) $slot_y
+                    set low($side,$net) 1e9
+                    set high($side,$net) -1e9
+                }
+                lappend slots($side,$net) $slot_y
             }
-            lappend slots($side,$net) $slot_y
             incr index
         }
     }
@@ -200,13 +215,15 @@ proc draw_ordered {group x y height} {
     foreach side {sd gate} {
         set run_low 1e9
         set run_high -1e9
-        foreach net [info_of $group ${side}_nets] {
-            if {$net in $paired} {
-                set run_low [expr {min($run_low, $low($side,$net))}]
-                set run_high [expr {max($run_high, $high($side,$net))}]
+        set run_nets {}
+        foreach slot [info_of $group ${side}_nets] {
+            if {$slot in $paired} {
+                set run_low [expr {min($run_low, $low($side,$slot))}]
+                set run_high [expr {max($run_high, $high($side,$slot))}]
+                lappend run_nets $slot
             }
         }
-        foreach net [lsort -unique [info_of $group ${side}_nets]] {
+        foreach net [lsort -unique [concat {*}[info_of $group ${side}_nets]]] {
             if {$net eq $rail} {
                 foreach ty $slots($side,$net) {
                     draw m2 [expr {$x + 0.1}] [expr {$ty - 0.2}] [expr {$x2 - 0.1}] [expr {$ty + 0.2}]
@@ -217,7 +234,7 @@ proc draw_ordered {group x y height} {
                 }
                 continue
             }
-            if {$net in $paired} {
+            if {$net in $run_nets} {
                 set low($side,$net) $run_low
                 set high($side,$net) $run_high
             }
@@ -236,6 +253,7 @@ set rows {
     {{inverters_p 0 {select_high_p inverters_p}} {select_low_p 0 {select_low_p}}}
     {{tail 0 {select_high_n inverters_n switch_nl tail switch_nr select_low_n}}}
     {{input 0 {switch_pl CINP storage_l input storage_r CINN switch_pr}}}
+    {{short 0 {short_driver_n short short_driver_p}}}
     {{RL 0 {RL}}}
     {{latch_input 0 {latch_input}}}
     {{latch_n 0 {side_a_n latch_n side_b_n}}}
@@ -251,8 +269,10 @@ set capacitor_gap 0.6
 set switch_gap 3.0
 set row_gap 2.4
 
-# Two PMOS rows keep their wells apart
+# Two PMOS rows keep their wells apart, also where I7P comes over the
+# storage switch of side B
 set pmos_row_gap 3.2
+set driver_gap 3.0
 set outer_gap 2.4
 
 # OUT and OUTB cross the axis above the latch
@@ -414,10 +434,14 @@ proc item_type {item} {
 }
 
 proc gap_between {left right} {
-    global same_gap well_gap capacitor_gap switch_gap
+    global same_gap well_gap capacitor_gap switch_gap driver_gap
     set left_type [item_type $left]
     set right_type [item_type $right]
     if {"$left $right" in {"switch_pl CINP" "CINN switch_pr"}} { return $switch_gap }
+
+    # I7N and I7P stand off alike, so the short's neighbours mirror, and far
+    # enough for the HV n-wells to keep 2 um apart
+    if {"$left $right" in {"short_driver_n short" "short short_driver_p"}} { return $driver_gap }
     if {$left_type eq "c" || $right_type eq "c"} { return $capacitor_gap }
     return [expr {$left_type eq $right_type ? $same_gap : $well_gap}]
 }
@@ -447,7 +471,7 @@ foreach row $rows {
         }
     }
 }
-foreach index {1 2 3 4 5 6 7 0} {
+foreach index {1 2 3 4 5 6 7 8 0} {
     foreach cluster [lindex $rows $index] {
         lassign $cluster anchor center items
         if {[dict exists $row_over $index]} {
@@ -478,7 +502,7 @@ foreach row $rows {
         foreach item [concat [lindex $cluster 2] {{}}] {
             # a run of groups of one type shares its ring sides and its strap
             set joined [expr {$previous ne "" && $item ne "" && [is_group $previous] && [is_group $item]
-                && [item_type $previous] eq [item_type $item]}]
+                && [item_type $previous] eq [item_type $item] && [gap_between $previous $item] == $same_gap}]
             if {$run_start ne "" && !$joined} {
                 set type [item_type $previous]
                 set run_x2 [expr {$item_x($previous) + [lindex [item_size $previous] 0]}]
@@ -519,7 +543,7 @@ foreach row $rows {
         }
     }
     set gap $row_gap
-    if {[lindex $rows end] ne $row && [lindex $rows [expr {[lsearch -exact $rows $row] + 1}] 0 0] eq "latch_p"} {
+    if {[lindex $rows end] ne $row && [lindex $rows [expr {[lsearch -exact $rows $row] + 1}] 0 0] in {short latch_p}} {
         set gap $pmos_row_gap
     }
     set row_y [expr {$row_y + $height + $gap}]
@@ -601,21 +625,22 @@ proc track_of {net y1 y2} {
     error "no track for $net between [fmt $y1] and [fmt $y2]"
 }
 
-# Offsets of the hand-routed columns from the axis
+# Offsets of the hand-routed columns and the supply trunks from the axis
 array set lane {drain 1.5 input 3.0 latch 4.5}
+array set trunk_offset {VSS 8.45 VDD 10.3}
 lassign [info_of input box] - input_y1 - input_y2
 set resistor_y1 $item_y(RL)
 set resistor_y2 [expr {$resistor_y1 + [lindex [resistor_size] 1]}]
 set below_input [expr {$input_y1 - $row_gap / 2}]
 set above_input [expr {$input_y2 + $row_gap / 2}]
 
-# Preamplifier outputs: pair, storage switch, load and latch input, one
-# column a side
+# Preamplifier outputs: pair, output short, storage switch, load and latch
+# input, one column a side
 set pa_storage_x $track([group_track storage_l PA],d)
 foreach net {PA PB} sign {-1 1} storage {storage_l storage_r} \
         storage_x [list $pa_storage_x [mirror_x $pa_storage_x]] {
     set x [expr {$axis + $sign * $lane(input)}]
-    stack $net $x [list [group_track input $net] [group_track latch_input $net]]
+    stack $net $x [list [group_track input $net] [group_track short $net] [group_track latch_input $net]]
     stack $net $storage_x [list [group_track $storage $net]] 1e9 $above_input
     span $net $above_input $storage_x $x
     set load_track [track_of $net $resistor_y1 $resistor_y2]
@@ -660,15 +685,37 @@ set feed_x [expr {$track($feed_track,b) - 0.15}]
 stack P1EB $feed_x [list $feed_track] 1e9 $below_input
 add_column P1EB [mirror_x $feed_x] $below_input $below_input
 set clock_x [expr {$track([group_track storage_l P1EB],c) + 0.4}]
-foreach group {storage_l storage_r} x [list $clock_x [mirror_x $clock_x]] {
+set driver_x [snap_grid [expr {($gp_storage_x + [lindex [info_of storage_l box] 0]) / 2}]]
+foreach group {storage_l storage_r short_driver_n short_driver_p} \
+        x [list $clock_x [mirror_x $clock_x] $driver_x [mirror_x $driver_x]] {
     set index [group_track $group P1EB]
     stack P1EB $x [list $index] $below_input
     set track($index,net) "P1EB hand"
     lappend hidden $index
 }
-foreach x1 [list $feed_x $clock_x [mirror_x $clock_x]] x2 [list $clock_x [mirror_x $clock_x] [mirror_x $feed_x]] {
+set stops [list $feed_x $driver_x $clock_x [mirror_x $clock_x] [mirror_x $driver_x] [mirror_x $feed_x]]
+foreach x1 [lrange $stops 0 end-1] x2 [lrange $stops 1 end] {
     span P1EB $below_input $x1 $x2
 }
+
+# Output short gates. P1ES drops from I7N and I7P to the short on a column
+# each side, and SH and SL come up from the tap switches between the VSS and
+# VDD trunks, SH on side A to MSHH and SL on side B to MSHL.
+set beside_x [snap_grid [expr {($item_x(short_driver_n) + [info_of short_driver_n width] + $item_x(short)) / 2}]]
+foreach group {short_driver_n short_driver_p} x [list $beside_x [mirror_x $beside_x]] {
+    stack P1ES $x [list [group_track $group P1ES] [group_track short P1ES]]
+}
+set select_x [expr {$axis - ($trunk_offset(VSS) + $trunk_offset(VDD)) / 2}]
+foreach net {SH SL} switches {switch_nl switch_nr} x [list $select_x [mirror_x $select_x]] {
+    set index [group_track short $net]
+    stack $net $x [list [group_track $switches $net] $index]
+    set track($index,net) "$net hand"
+    lappend hidden $index
+}
+
+# The short's strap runs on over that of I7P to the VDD trunk
+set strap [group_track short VDD]
+set track($strap,b) [expr {$item_x(short_driver_p) + [info_of short_driver_p width] - 0.3}]
 
 # The cross-coupled PMOS row is alone in its row, so its strap may run as
 # wide as the cell and meet the VDD trunks outside the spine
@@ -693,9 +740,9 @@ proc trunk {net x} {
 
 # The router sees only one of the straps that the trunks join, so it adds no
 # supply columns beside the latch
-foreach net {VSS VDD} offset {8.45 10.3} {
+foreach net {VSS VDD} {
     foreach sign {-1 1} {
-        set trunk_x($sign) [expr {$axis + $sign * $offset}]
+        set trunk_x($sign) [expr {$axis + $sign * $trunk_offset($net)}]
     }
     set joined [concat [trunk $net $trunk_x(-1)] [trunk $net $trunk_x(1)]]
     foreach index [net_tracks $net] {

@@ -39,6 +39,8 @@ LATCH_WEIGHTS = {"ML1": 1.0, "ML2": 0.04, "ML3": 0.73}
 CHOICES = {
     "tail_length": 4.0,         # um, tail mirror, as the IBIAS diode it copies
     "switch_length": 0.5,       # um, switches, logic and latch precharge devices
+    "input_switch_width": 2.0,  # um, input transmission gate, both devices
+    "short_width": 0.42,        # um, the four PMOS that short the preamplifier outputs
     "strobe_length": 2.0,       # um, the latch's tail, which limits its current
     "latch_input_length": 0.5,  # um, latch input pair only; ML2 and ML3 take LATCH_LENGTHS
     "pair_min_length": 1.0,     # um, shortest preamplifier input device
@@ -321,6 +323,7 @@ def quiet_capacitors(requirement):
 def build(requirement, tail_fingers, latch_fingers, l1, fingers, load, latch_length, cin):
     choices = requirement["choices"]
     ls, lt = choices["switch_length"], choices["tail_length"]
+    wi, wo = choices["input_switch_width"], choices["short_width"]
     devices = {
         "M1": device(NFET, fingers, l1, "preamplifier input"),
         "M5": device(NFET, tail_fingers, lt, "preamplifier tail"),
@@ -330,7 +333,9 @@ def build(requirement, tail_fingers, latch_fingers, l1, fingers, load, latch_len
         "ML5": device(NFET, latch_fingers, choices["strobe_length"], "latch tail, strobe"),
         "MR": device(PFET, 1, ls, "latch precharge"),
         "MEQ": device(PFET, 1, ls, "latch reset switch across the two sides"),
-        "SI": device(NFET, 1, ls, "input switch"),
+        "SI": device(NFET, 1, ls, "input switch", width=wi),
+        "SP": device(PFET, 1, ls, "input switch PMOS", width=wi),
+        "MSH": device(PFET, 1, ls, "preamplifier output short, from the fall of P1E until SW", width=wo),
         "SR": device(PFET, 1, ls, "offset storage switch, gate to output"),
         "ST": device(NFET, 1, ls, "tap switch"),
         "LN": device(NFET, 1, ls, "logic NMOS"),
@@ -742,8 +747,9 @@ def circuit(design):
             mos(f"{name}PB", "LP", f"{name}_X", b, "VDD")
 
     def transmission(name, a, b, on, off):
-        mos(f"{name}N", "ST" if name.startswith("ST") else "SI", a, on, b)
-        mos(f"{name}P", "LP", a, off, b)
+        tap = name.startswith("ST")
+        mos(f"{name}N", "ST" if tap else "SI", a, on, b)
+        mos(f"{name}P", "LP" if tap else "SP", a, off, b)
 
     # input network: each bottom plate follows its input in P1 and then goes to a
     # tap; in P1E each top plate is tied to its own side's preamplifier output,
@@ -775,6 +781,18 @@ def circuit(design):
     resistor = design["resistors"]["RL"]
     for side, output in (("A", "PA"), ("B", "PB")):
         instances.extend(resistor_chain(f"XRL{side}", resistor, "VDD", output, f"R{side}"))
+
+    # preamplifier outputs shorted from the fall of P1E until the taps are selected
+    # The plates float from the fall of P1 until SW, and their charge injection
+    # would drive the preamplifier far past its threshold, from where it has not
+    # recovered at the strobe. The short takes its gates from the cell's own P1EB
+    # and tap selects, so it adds no load to the stage's phases. Only one of SH
+    # and SL rises with SW, so the release lands a little unequally on PA and PB.
+    gate("I7", "P1ES", "P1EB")
+    mos("MSHA", "MSH", "PA", "P1ES", "SHORTA")
+    mos("MSHH", "MSH", "SHORTA", "SH", "SHORTM")
+    mos("MSHL", "MSH", "SHORTM", "SL", "SHORTB")
+    mos("MSHB", "MSH", "SHORTB", "P1ES", "PB")
 
     # StrongARM latch: XA falls first when PA is above PB
     mos("ML1A", "ML1", "DA", "PA", "LT")

@@ -66,7 +66,8 @@ def test_stage_requirement_reads():
     requirement = comparator.read_requirements(STAGE)
     assert requirement["comparators"] == 4
     assert requirement["cin"] == 80e-15
-    assert requirement["choices"] == dict(comparator.CHOICES, latch_input_length=2.0)
+    assert requirement["choices"] == dict(comparator.CHOICES, latch_input_length=2.0,
+                                          input_switch_width=0.42)
 
 
 def test_latch_input_length_is_the_input_pair_only():

@@ -18,12 +18,12 @@ C {devices/ipin.sym} -200 100 0 0 {name=p11 lab=SW}
 C {devices/ipin.sym} -200 140 0 0 {name=p12 lab=STROBE}
 C {devices/opin.sym} -200 180 0 0 {name=p13 lab=OUT}
 C {devices/opin.sym} -200 220 0 0 {name=p14 lab=OUTB}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 100 -200 0 0 {name=SIPN model=nfet_g5v0d10v5 W=2 L=0.5 nf=1 mult=1 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 100 -200 0 0 {name=SIPN model=nfet_g5v0d10v5 W=0.42 L=0.5 nf=1 mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 120 -230 0 1 {name=l1 sig_type=std_logic lab=BP}
 C {devices/lab_pin.sym} 80 -200 0 0 {name=l2 sig_type=std_logic lab=P1}
 C {devices/lab_pin.sym} 120 -170 0 1 {name=l3 sig_type=std_logic lab=INP}
 C {devices/lab_pin.sym} 120 -200 0 1 {name=l4 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 -200 0 0 {name=SIPP model=pfet_g5v0d10v5 W=2 L=0.5 nf=1 mult=1 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 -200 0 0 {name=SIPP model=pfet_g5v0d10v5 W=0.42 L=0.5 nf=1 mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 320 -170 0 1 {name=l5 sig_type=std_logic lab=BP}
 C {devices/lab_pin.sym} 280 -200 0 0 {name=l6 sig_type=std_logic lab=P1B}
 C {devices/lab_pin.sym} 320 -230 0 1 {name=l7 sig_type=std_logic lab=INP}
@@ -36,12 +36,12 @@ C {devices/lab_pin.sym} 720 -170 0 1 {name=l11 sig_type=std_logic lab=GP}
 C {devices/lab_pin.sym} 680 -200 0 0 {name=l12 sig_type=std_logic lab=P1EB}
 C {devices/lab_pin.sym} 720 -230 0 1 {name=l13 sig_type=std_logic lab=PA}
 C {devices/lab_pin.sym} 720 -200 0 1 {name=l14 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 -200 0 0 {name=SINN model=nfet_g5v0d10v5 W=2 L=0.5 nf=1 mult=1 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 -200 0 0 {name=SINN model=nfet_g5v0d10v5 W=0.42 L=0.5 nf=1 mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 920 -230 0 1 {name=l15 sig_type=std_logic lab=BN}
 C {devices/lab_pin.sym} 880 -200 0 0 {name=l16 sig_type=std_logic lab=P1}
 C {devices/lab_pin.sym} 920 -170 0 1 {name=l17 sig_type=std_logic lab=INN}
 C {devices/lab_pin.sym} 920 -200 0 1 {name=l18 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1100 -200 0 0 {name=SINP model=pfet_g5v0d10v5 W=2 L=0.5 nf=1 mult=1 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1100 -200 0 0 {name=SINP model=pfet_g5v0d10v5 W=0.42 L=0.5 nf=1 mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 -170 0 1 {name=l19 sig_type=std_logic lab=BN}
 C {devices/lab_pin.sym} 1080 -200 0 0 {name=l20 sig_type=std_logic lab=P1B}
 C {devices/lab_pin.sym} 1120 -230 0 1 {name=l21 sig_type=std_logic lab=INN}
@@ -246,199 +246,229 @@ C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1100 1200 0 0 {name=RLB4 model=res_xhigh_
 C {devices/lab_pin.sym} 1100 1230 0 0 {name=l178 sig_type=std_logic lab=PB}
 C {devices/lab_pin.sym} 1100 1170 0 0 {name=l179 sig_type=std_logic lab=RB_3}
 C {devices/lab_pin.sym} 1080 1200 0 0 {name=l180 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 100 1400 0 0 {name=ML1A_1 model=nfet_g5v0d10v5 W=2 L=2 nf=1 mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 120 1370 0 1 {name=l181 sig_type=std_logic lab=DA}
-C {devices/lab_pin.sym} 80 1400 0 0 {name=l182 sig_type=std_logic lab=PA}
-C {devices/lab_pin.sym} 120 1430 0 1 {name=l183 sig_type=std_logic lab=LT}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 100 1400 0 0 {name=I7N model=nfet_g5v0d10v5 W=2 L=0.5 nf=1 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 120 1370 0 1 {name=l181 sig_type=std_logic lab=P1ES}
+C {devices/lab_pin.sym} 80 1400 0 0 {name=l182 sig_type=std_logic lab=P1EB}
+C {devices/lab_pin.sym} 120 1430 0 1 {name=l183 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 120 1400 0 1 {name=l184 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 1400 0 0 {name=ML1A_2 model=nfet_g5v0d10v5 W=2 L=2 nf=1 mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 320 1370 0 1 {name=l185 sig_type=std_logic lab=DA}
-C {devices/lab_pin.sym} 280 1400 0 0 {name=l186 sig_type=std_logic lab=PA}
-C {devices/lab_pin.sym} 320 1430 0 1 {name=l187 sig_type=std_logic lab=LT}
-C {devices/lab_pin.sym} 320 1400 0 1 {name=l188 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 500 1400 0 0 {name=ML1B_1 model=nfet_g5v0d10v5 W=2 L=2 nf=1 mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 520 1370 0 1 {name=l189 sig_type=std_logic lab=DB}
-C {devices/lab_pin.sym} 480 1400 0 0 {name=l190 sig_type=std_logic lab=PB}
-C {devices/lab_pin.sym} 520 1430 0 1 {name=l191 sig_type=std_logic lab=LT}
-C {devices/lab_pin.sym} 520 1400 0 1 {name=l192 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 700 1400 0 0 {name=ML1B_2 model=nfet_g5v0d10v5 W=2 L=2 nf=1 mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 720 1370 0 1 {name=l193 sig_type=std_logic lab=DB}
-C {devices/lab_pin.sym} 680 1400 0 0 {name=l194 sig_type=std_logic lab=PB}
-C {devices/lab_pin.sym} 720 1430 0 1 {name=l195 sig_type=std_logic lab=LT}
-C {devices/lab_pin.sym} 720 1400 0 1 {name=l196 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 1400 0 0 {name=ML5_1 model=nfet_g5v0d10v5 W=2 L=2 nf=1 mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 920 1370 0 1 {name=l197 sig_type=std_logic lab=LT}
-C {devices/lab_pin.sym} 880 1400 0 0 {name=l198 sig_type=std_logic lab=STROBE}
-C {devices/lab_pin.sym} 920 1430 0 1 {name=l199 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 920 1400 0 1 {name=l200 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1100 1400 0 0 {name=ML5_2 model=nfet_g5v0d10v5 W=2 L=2 nf=1 mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1120 1370 0 1 {name=l201 sig_type=std_logic lab=LT}
-C {devices/lab_pin.sym} 1080 1400 0 0 {name=l202 sig_type=std_logic lab=STROBE}
-C {devices/lab_pin.sym} 1120 1430 0 1 {name=l203 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1120 1400 0 1 {name=l204 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 100 1600 0 0 {name=ML2A_1 model=nfet_g5v0d10v5 W=2 L=0.5 nf=1 mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 120 1570 0 1 {name=l205 sig_type=std_logic lab=XA}
-C {devices/lab_pin.sym} 80 1600 0 0 {name=l206 sig_type=std_logic lab=XB}
-C {devices/lab_pin.sym} 120 1630 0 1 {name=l207 sig_type=std_logic lab=DA}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 1400 0 0 {name=I7P model=pfet_g5v0d10v5 W=2 L=0.5 nf=1 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 320 1430 0 1 {name=l185 sig_type=std_logic lab=P1ES}
+C {devices/lab_pin.sym} 280 1400 0 0 {name=l186 sig_type=std_logic lab=P1EB}
+C {devices/lab_pin.sym} 320 1370 0 1 {name=l187 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 320 1400 0 1 {name=l188 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 500 1400 0 0 {name=MSHA model=pfet_g5v0d10v5 W=0.42 L=0.5 nf=1 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 520 1430 0 1 {name=l189 sig_type=std_logic lab=PA}
+C {devices/lab_pin.sym} 480 1400 0 0 {name=l190 sig_type=std_logic lab=P1ES}
+C {devices/lab_pin.sym} 520 1370 0 1 {name=l191 sig_type=std_logic lab=SHORTA}
+C {devices/lab_pin.sym} 520 1400 0 1 {name=l192 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 700 1400 0 0 {name=MSHH model=pfet_g5v0d10v5 W=0.42 L=0.5 nf=1 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 720 1430 0 1 {name=l193 sig_type=std_logic lab=SHORTA}
+C {devices/lab_pin.sym} 680 1400 0 0 {name=l194 sig_type=std_logic lab=SH}
+C {devices/lab_pin.sym} 720 1370 0 1 {name=l195 sig_type=std_logic lab=SHORTM}
+C {devices/lab_pin.sym} 720 1400 0 1 {name=l196 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 1400 0 0 {name=MSHL model=pfet_g5v0d10v5 W=0.42 L=0.5 nf=1 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 920 1430 0 1 {name=l197 sig_type=std_logic lab=SHORTM}
+C {devices/lab_pin.sym} 880 1400 0 0 {name=l198 sig_type=std_logic lab=SL}
+C {devices/lab_pin.sym} 920 1370 0 1 {name=l199 sig_type=std_logic lab=SHORTB}
+C {devices/lab_pin.sym} 920 1400 0 1 {name=l200 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1100 1400 0 0 {name=MSHB model=pfet_g5v0d10v5 W=0.42 L=0.5 nf=1 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1120 1430 0 1 {name=l201 sig_type=std_logic lab=SHORTB}
+C {devices/lab_pin.sym} 1080 1400 0 0 {name=l202 sig_type=std_logic lab=P1ES}
+C {devices/lab_pin.sym} 1120 1370 0 1 {name=l203 sig_type=std_logic lab=PB}
+C {devices/lab_pin.sym} 1120 1400 0 1 {name=l204 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 100 1600 0 0 {name=ML1A_1 model=nfet_g5v0d10v5 W=2 L=2 nf=1 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 120 1570 0 1 {name=l205 sig_type=std_logic lab=DA}
+C {devices/lab_pin.sym} 80 1600 0 0 {name=l206 sig_type=std_logic lab=PA}
+C {devices/lab_pin.sym} 120 1630 0 1 {name=l207 sig_type=std_logic lab=LT}
 C {devices/lab_pin.sym} 120 1600 0 1 {name=l208 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 1600 0 0 {name=ML2A_2 model=nfet_g5v0d10v5 W=2 L=0.5 nf=1 mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 320 1570 0 1 {name=l209 sig_type=std_logic lab=XA}
-C {devices/lab_pin.sym} 280 1600 0 0 {name=l210 sig_type=std_logic lab=XB}
-C {devices/lab_pin.sym} 320 1630 0 1 {name=l211 sig_type=std_logic lab=DA}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 1600 0 0 {name=ML1A_2 model=nfet_g5v0d10v5 W=2 L=2 nf=1 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 320 1570 0 1 {name=l209 sig_type=std_logic lab=DA}
+C {devices/lab_pin.sym} 280 1600 0 0 {name=l210 sig_type=std_logic lab=PA}
+C {devices/lab_pin.sym} 320 1630 0 1 {name=l211 sig_type=std_logic lab=LT}
 C {devices/lab_pin.sym} 320 1600 0 1 {name=l212 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 500 1600 0 0 {name=ML2B_1 model=nfet_g5v0d10v5 W=2 L=0.5 nf=1 mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 520 1570 0 1 {name=l213 sig_type=std_logic lab=XB}
-C {devices/lab_pin.sym} 480 1600 0 0 {name=l214 sig_type=std_logic lab=XA}
-C {devices/lab_pin.sym} 520 1630 0 1 {name=l215 sig_type=std_logic lab=DB}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 500 1600 0 0 {name=ML1B_1 model=nfet_g5v0d10v5 W=2 L=2 nf=1 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 520 1570 0 1 {name=l213 sig_type=std_logic lab=DB}
+C {devices/lab_pin.sym} 480 1600 0 0 {name=l214 sig_type=std_logic lab=PB}
+C {devices/lab_pin.sym} 520 1630 0 1 {name=l215 sig_type=std_logic lab=LT}
 C {devices/lab_pin.sym} 520 1600 0 1 {name=l216 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 700 1600 0 0 {name=ML2B_2 model=nfet_g5v0d10v5 W=2 L=0.5 nf=1 mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 720 1570 0 1 {name=l217 sig_type=std_logic lab=XB}
-C {devices/lab_pin.sym} 680 1600 0 0 {name=l218 sig_type=std_logic lab=XA}
-C {devices/lab_pin.sym} 720 1630 0 1 {name=l219 sig_type=std_logic lab=DB}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 700 1600 0 0 {name=ML1B_2 model=nfet_g5v0d10v5 W=2 L=2 nf=1 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 720 1570 0 1 {name=l217 sig_type=std_logic lab=DB}
+C {devices/lab_pin.sym} 680 1600 0 0 {name=l218 sig_type=std_logic lab=PB}
+C {devices/lab_pin.sym} 720 1630 0 1 {name=l219 sig_type=std_logic lab=LT}
 C {devices/lab_pin.sym} 720 1600 0 1 {name=l220 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 1600 0 0 {name=ML3A_1 model=pfet_g5v0d10v5 W=2 L=0.5 nf=1 mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 920 1630 0 1 {name=l221 sig_type=std_logic lab=XA}
-C {devices/lab_pin.sym} 880 1600 0 0 {name=l222 sig_type=std_logic lab=XB}
-C {devices/lab_pin.sym} 920 1570 0 1 {name=l223 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 920 1600 0 1 {name=l224 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1100 1600 0 0 {name=ML3A_2 model=pfet_g5v0d10v5 W=2 L=0.5 nf=1 mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1120 1630 0 1 {name=l225 sig_type=std_logic lab=XA}
-C {devices/lab_pin.sym} 1080 1600 0 0 {name=l226 sig_type=std_logic lab=XB}
-C {devices/lab_pin.sym} 1120 1570 0 1 {name=l227 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1120 1600 0 1 {name=l228 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 100 1800 0 0 {name=ML3B_1 model=pfet_g5v0d10v5 W=2 L=0.5 nf=1 mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 120 1830 0 1 {name=l229 sig_type=std_logic lab=XB}
-C {devices/lab_pin.sym} 80 1800 0 0 {name=l230 sig_type=std_logic lab=XA}
-C {devices/lab_pin.sym} 120 1770 0 1 {name=l231 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 120 1800 0 1 {name=l232 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 1800 0 0 {name=ML3B_2 model=pfet_g5v0d10v5 W=2 L=0.5 nf=1 mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 320 1830 0 1 {name=l233 sig_type=std_logic lab=XB}
-C {devices/lab_pin.sym} 280 1800 0 0 {name=l234 sig_type=std_logic lab=XA}
-C {devices/lab_pin.sym} 320 1770 0 1 {name=l235 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 320 1800 0 1 {name=l236 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 500 1800 0 0 {name=MRXA model=pfet_g5v0d10v5 W=2 L=0.5 nf=1 mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 520 1830 0 1 {name=l237 sig_type=std_logic lab=XA}
-C {devices/lab_pin.sym} 480 1800 0 0 {name=l238 sig_type=std_logic lab=STROBE}
-C {devices/lab_pin.sym} 520 1770 0 1 {name=l239 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 520 1800 0 1 {name=l240 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 700 1800 0 0 {name=MRXB model=pfet_g5v0d10v5 W=2 L=0.5 nf=1 mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 720 1830 0 1 {name=l241 sig_type=std_logic lab=XB}
-C {devices/lab_pin.sym} 680 1800 0 0 {name=l242 sig_type=std_logic lab=STROBE}
-C {devices/lab_pin.sym} 720 1770 0 1 {name=l243 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 720 1800 0 1 {name=l244 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 1800 0 0 {name=MRDA model=pfet_g5v0d10v5 W=2 L=0.5 nf=1 mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 920 1830 0 1 {name=l245 sig_type=std_logic lab=DA}
-C {devices/lab_pin.sym} 880 1800 0 0 {name=l246 sig_type=std_logic lab=STROBE}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 1600 0 0 {name=ML5_1 model=nfet_g5v0d10v5 W=2 L=2 nf=1 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 920 1570 0 1 {name=l221 sig_type=std_logic lab=LT}
+C {devices/lab_pin.sym} 880 1600 0 0 {name=l222 sig_type=std_logic lab=STROBE}
+C {devices/lab_pin.sym} 920 1630 0 1 {name=l223 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 920 1600 0 1 {name=l224 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1100 1600 0 0 {name=ML5_2 model=nfet_g5v0d10v5 W=2 L=2 nf=1 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1120 1570 0 1 {name=l225 sig_type=std_logic lab=LT}
+C {devices/lab_pin.sym} 1080 1600 0 0 {name=l226 sig_type=std_logic lab=STROBE}
+C {devices/lab_pin.sym} 1120 1630 0 1 {name=l227 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1120 1600 0 1 {name=l228 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 100 1800 0 0 {name=ML2A_1 model=nfet_g5v0d10v5 W=2 L=0.5 nf=1 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 120 1770 0 1 {name=l229 sig_type=std_logic lab=XA}
+C {devices/lab_pin.sym} 80 1800 0 0 {name=l230 sig_type=std_logic lab=XB}
+C {devices/lab_pin.sym} 120 1830 0 1 {name=l231 sig_type=std_logic lab=DA}
+C {devices/lab_pin.sym} 120 1800 0 1 {name=l232 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 1800 0 0 {name=ML2A_2 model=nfet_g5v0d10v5 W=2 L=0.5 nf=1 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 320 1770 0 1 {name=l233 sig_type=std_logic lab=XA}
+C {devices/lab_pin.sym} 280 1800 0 0 {name=l234 sig_type=std_logic lab=XB}
+C {devices/lab_pin.sym} 320 1830 0 1 {name=l235 sig_type=std_logic lab=DA}
+C {devices/lab_pin.sym} 320 1800 0 1 {name=l236 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 500 1800 0 0 {name=ML2B_1 model=nfet_g5v0d10v5 W=2 L=0.5 nf=1 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 520 1770 0 1 {name=l237 sig_type=std_logic lab=XB}
+C {devices/lab_pin.sym} 480 1800 0 0 {name=l238 sig_type=std_logic lab=XA}
+C {devices/lab_pin.sym} 520 1830 0 1 {name=l239 sig_type=std_logic lab=DB}
+C {devices/lab_pin.sym} 520 1800 0 1 {name=l240 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 700 1800 0 0 {name=ML2B_2 model=nfet_g5v0d10v5 W=2 L=0.5 nf=1 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 720 1770 0 1 {name=l241 sig_type=std_logic lab=XB}
+C {devices/lab_pin.sym} 680 1800 0 0 {name=l242 sig_type=std_logic lab=XA}
+C {devices/lab_pin.sym} 720 1830 0 1 {name=l243 sig_type=std_logic lab=DB}
+C {devices/lab_pin.sym} 720 1800 0 1 {name=l244 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 1800 0 0 {name=ML3A_1 model=pfet_g5v0d10v5 W=2 L=0.5 nf=1 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 920 1830 0 1 {name=l245 sig_type=std_logic lab=XA}
+C {devices/lab_pin.sym} 880 1800 0 0 {name=l246 sig_type=std_logic lab=XB}
 C {devices/lab_pin.sym} 920 1770 0 1 {name=l247 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 920 1800 0 1 {name=l248 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1100 1800 0 0 {name=MRDB model=pfet_g5v0d10v5 W=2 L=0.5 nf=1 mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1120 1830 0 1 {name=l249 sig_type=std_logic lab=DB}
-C {devices/lab_pin.sym} 1080 1800 0 0 {name=l250 sig_type=std_logic lab=STROBE}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1100 1800 0 0 {name=ML3A_2 model=pfet_g5v0d10v5 W=2 L=0.5 nf=1 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1120 1830 0 1 {name=l249 sig_type=std_logic lab=XA}
+C {devices/lab_pin.sym} 1080 1800 0 0 {name=l250 sig_type=std_logic lab=XB}
 C {devices/lab_pin.sym} 1120 1770 0 1 {name=l251 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1120 1800 0 1 {name=l252 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 100 2000 0 0 {name=MEQ model=pfet_g5v0d10v5 W=2 L=0.5 nf=1 mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 120 2030 0 1 {name=l253 sig_type=std_logic lab=XA}
-C {devices/lab_pin.sym} 80 2000 0 0 {name=l254 sig_type=std_logic lab=STROBE}
-C {devices/lab_pin.sym} 120 1970 0 1 {name=l255 sig_type=std_logic lab=XB}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 100 2000 0 0 {name=ML3B_1 model=pfet_g5v0d10v5 W=2 L=0.5 nf=1 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 120 2030 0 1 {name=l253 sig_type=std_logic lab=XB}
+C {devices/lab_pin.sym} 80 2000 0 0 {name=l254 sig_type=std_logic lab=XA}
+C {devices/lab_pin.sym} 120 1970 0 1 {name=l255 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 120 2000 0 1 {name=l256 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 2000 0 0 {name=I5N model=nfet_g5v0d10v5 W=2 L=0.5 nf=1 mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 320 1970 0 1 {name=l257 sig_type=std_logic lab=YA}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 2000 0 0 {name=ML3B_2 model=pfet_g5v0d10v5 W=2 L=0.5 nf=1 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 320 2030 0 1 {name=l257 sig_type=std_logic lab=XB}
 C {devices/lab_pin.sym} 280 2000 0 0 {name=l258 sig_type=std_logic lab=XA}
-C {devices/lab_pin.sym} 320 2030 0 1 {name=l259 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 320 2000 0 1 {name=l260 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 500 2000 0 0 {name=I5P model=pfet_g5v0d10v5 W=2 L=0.5 nf=1 mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 520 2030 0 1 {name=l261 sig_type=std_logic lab=YA}
-C {devices/lab_pin.sym} 480 2000 0 0 {name=l262 sig_type=std_logic lab=XA}
+C {devices/lab_pin.sym} 320 1970 0 1 {name=l259 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 320 2000 0 1 {name=l260 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 500 2000 0 0 {name=MRXA model=pfet_g5v0d10v5 W=2 L=0.5 nf=1 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 520 2030 0 1 {name=l261 sig_type=std_logic lab=XA}
+C {devices/lab_pin.sym} 480 2000 0 0 {name=l262 sig_type=std_logic lab=STROBE}
 C {devices/lab_pin.sym} 520 1970 0 1 {name=l263 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 520 2000 0 1 {name=l264 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 700 2000 0 0 {name=I6N model=nfet_g5v0d10v5 W=2 L=0.5 nf=1 mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 720 1970 0 1 {name=l265 sig_type=std_logic lab=YB}
-C {devices/lab_pin.sym} 680 2000 0 0 {name=l266 sig_type=std_logic lab=XB}
-C {devices/lab_pin.sym} 720 2030 0 1 {name=l267 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 720 2000 0 1 {name=l268 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 2000 0 0 {name=I6P model=pfet_g5v0d10v5 W=2 L=0.5 nf=1 mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 920 2030 0 1 {name=l269 sig_type=std_logic lab=YB}
-C {devices/lab_pin.sym} 880 2000 0 0 {name=l270 sig_type=std_logic lab=XB}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 700 2000 0 0 {name=MRXB model=pfet_g5v0d10v5 W=2 L=0.5 nf=1 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 720 2030 0 1 {name=l265 sig_type=std_logic lab=XB}
+C {devices/lab_pin.sym} 680 2000 0 0 {name=l266 sig_type=std_logic lab=STROBE}
+C {devices/lab_pin.sym} 720 1970 0 1 {name=l267 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 720 2000 0 1 {name=l268 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 2000 0 0 {name=MRDA model=pfet_g5v0d10v5 W=2 L=0.5 nf=1 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 920 2030 0 1 {name=l269 sig_type=std_logic lab=DA}
+C {devices/lab_pin.sym} 880 2000 0 0 {name=l270 sig_type=std_logic lab=STROBE}
 C {devices/lab_pin.sym} 920 1970 0 1 {name=l271 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 920 2000 0 1 {name=l272 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1100 2000 0 0 {name=G3NA model=nfet_g5v0d10v5 W=2 L=0.5 nf=1 mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1120 1970 0 1 {name=l273 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 1080 2000 0 0 {name=l274 sig_type=std_logic lab=YB}
-C {devices/lab_pin.sym} 1120 2030 0 1 {name=l275 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1120 2000 0 1 {name=l276 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 100 2200 0 0 {name=G3NB model=nfet_g5v0d10v5 W=2 L=0.5 nf=1 mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 120 2170 0 1 {name=l277 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 80 2200 0 0 {name=l278 sig_type=std_logic lab=OUTB}
-C {devices/lab_pin.sym} 120 2230 0 1 {name=l279 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 120 2200 0 1 {name=l280 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 2200 0 0 {name=G3PA model=pfet_g5v0d10v5 W=2 L=0.5 nf=1 mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 320 2230 0 1 {name=l281 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 280 2200 0 0 {name=l282 sig_type=std_logic lab=YB}
-C {devices/lab_pin.sym} 320 2170 0 1 {name=l283 sig_type=std_logic lab=G3_X}
-C {devices/lab_pin.sym} 320 2200 0 1 {name=l284 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 500 2200 0 0 {name=G3PB model=pfet_g5v0d10v5 W=2 L=0.5 nf=1 mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 520 2230 0 1 {name=l285 sig_type=std_logic lab=G3_X}
-C {devices/lab_pin.sym} 480 2200 0 0 {name=l286 sig_type=std_logic lab=OUTB}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1100 2000 0 0 {name=MRDB model=pfet_g5v0d10v5 W=2 L=0.5 nf=1 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1120 2030 0 1 {name=l273 sig_type=std_logic lab=DB}
+C {devices/lab_pin.sym} 1080 2000 0 0 {name=l274 sig_type=std_logic lab=STROBE}
+C {devices/lab_pin.sym} 1120 1970 0 1 {name=l275 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1120 2000 0 1 {name=l276 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 100 2200 0 0 {name=MEQ model=pfet_g5v0d10v5 W=2 L=0.5 nf=1 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 120 2230 0 1 {name=l277 sig_type=std_logic lab=XA}
+C {devices/lab_pin.sym} 80 2200 0 0 {name=l278 sig_type=std_logic lab=STROBE}
+C {devices/lab_pin.sym} 120 2170 0 1 {name=l279 sig_type=std_logic lab=XB}
+C {devices/lab_pin.sym} 120 2200 0 1 {name=l280 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 2200 0 0 {name=I5N model=nfet_g5v0d10v5 W=2 L=0.5 nf=1 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 320 2170 0 1 {name=l281 sig_type=std_logic lab=YA}
+C {devices/lab_pin.sym} 280 2200 0 0 {name=l282 sig_type=std_logic lab=XA}
+C {devices/lab_pin.sym} 320 2230 0 1 {name=l283 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 320 2200 0 1 {name=l284 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 500 2200 0 0 {name=I5P model=pfet_g5v0d10v5 W=2 L=0.5 nf=1 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 520 2230 0 1 {name=l285 sig_type=std_logic lab=YA}
+C {devices/lab_pin.sym} 480 2200 0 0 {name=l286 sig_type=std_logic lab=XA}
 C {devices/lab_pin.sym} 520 2170 0 1 {name=l287 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 520 2200 0 1 {name=l288 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 700 2200 0 0 {name=G4NA model=nfet_g5v0d10v5 W=2 L=0.5 nf=1 mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 720 2170 0 1 {name=l289 sig_type=std_logic lab=OUTB}
-C {devices/lab_pin.sym} 680 2200 0 0 {name=l290 sig_type=std_logic lab=YA}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 700 2200 0 0 {name=I6N model=nfet_g5v0d10v5 W=2 L=0.5 nf=1 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 720 2170 0 1 {name=l289 sig_type=std_logic lab=YB}
+C {devices/lab_pin.sym} 680 2200 0 0 {name=l290 sig_type=std_logic lab=XB}
 C {devices/lab_pin.sym} 720 2230 0 1 {name=l291 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 720 2200 0 1 {name=l292 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 2200 0 0 {name=G4NB model=nfet_g5v0d10v5 W=2 L=0.5 nf=1 mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 920 2170 0 1 {name=l293 sig_type=std_logic lab=OUTB}
-C {devices/lab_pin.sym} 880 2200 0 0 {name=l294 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 920 2230 0 1 {name=l295 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 920 2200 0 1 {name=l296 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1100 2200 0 0 {name=G4PA model=pfet_g5v0d10v5 W=2 L=0.5 nf=1 mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1120 2230 0 1 {name=l297 sig_type=std_logic lab=OUTB}
-C {devices/lab_pin.sym} 1080 2200 0 0 {name=l298 sig_type=std_logic lab=YA}
-C {devices/lab_pin.sym} 1120 2170 0 1 {name=l299 sig_type=std_logic lab=G4_X}
-C {devices/lab_pin.sym} 1120 2200 0 1 {name=l300 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 100 2400 0 0 {name=G4PB model=pfet_g5v0d10v5 W=2 L=0.5 nf=1 mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 120 2430 0 1 {name=l301 sig_type=std_logic lab=G4_X}
-C {devices/lab_pin.sym} 80 2400 0 0 {name=l302 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 120 2370 0 1 {name=l303 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 120 2400 0 1 {name=l304 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 2400 0 0 {name=DM1_1 model=nfet_g5v0d10v5 W=2 L=1 nf=1 mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 320 2370 0 1 {name=l305 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 280 2400 0 0 {name=l306 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 320 2430 0 1 {name=l307 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 320 2400 0 1 {name=l308 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 500 2400 0 0 {name=DM1_2 model=nfet_g5v0d10v5 W=2 L=1 nf=1 mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 520 2370 0 1 {name=l309 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 480 2400 0 0 {name=l310 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 520 2430 0 1 {name=l311 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 520 2400 0 1 {name=l312 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 700 2400 0 0 {name=DML1_1 model=nfet_g5v0d10v5 W=2 L=2 nf=1 mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 720 2370 0 1 {name=l313 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 680 2400 0 0 {name=l314 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 2200 0 0 {name=I6P model=pfet_g5v0d10v5 W=2 L=0.5 nf=1 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 920 2230 0 1 {name=l293 sig_type=std_logic lab=YB}
+C {devices/lab_pin.sym} 880 2200 0 0 {name=l294 sig_type=std_logic lab=XB}
+C {devices/lab_pin.sym} 920 2170 0 1 {name=l295 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 920 2200 0 1 {name=l296 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1100 2200 0 0 {name=G3NA model=nfet_g5v0d10v5 W=2 L=0.5 nf=1 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1120 2170 0 1 {name=l297 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 1080 2200 0 0 {name=l298 sig_type=std_logic lab=YB}
+C {devices/lab_pin.sym} 1120 2230 0 1 {name=l299 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1120 2200 0 1 {name=l300 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 100 2400 0 0 {name=G3NB model=nfet_g5v0d10v5 W=2 L=0.5 nf=1 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 120 2370 0 1 {name=l301 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 80 2400 0 0 {name=l302 sig_type=std_logic lab=OUTB}
+C {devices/lab_pin.sym} 120 2430 0 1 {name=l303 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 120 2400 0 1 {name=l304 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 2400 0 0 {name=G3PA model=pfet_g5v0d10v5 W=2 L=0.5 nf=1 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 320 2430 0 1 {name=l305 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 280 2400 0 0 {name=l306 sig_type=std_logic lab=YB}
+C {devices/lab_pin.sym} 320 2370 0 1 {name=l307 sig_type=std_logic lab=G3_X}
+C {devices/lab_pin.sym} 320 2400 0 1 {name=l308 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 500 2400 0 0 {name=G3PB model=pfet_g5v0d10v5 W=2 L=0.5 nf=1 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 520 2430 0 1 {name=l309 sig_type=std_logic lab=G3_X}
+C {devices/lab_pin.sym} 480 2400 0 0 {name=l310 sig_type=std_logic lab=OUTB}
+C {devices/lab_pin.sym} 520 2370 0 1 {name=l311 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 520 2400 0 1 {name=l312 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 700 2400 0 0 {name=G4NA model=nfet_g5v0d10v5 W=2 L=0.5 nf=1 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 720 2370 0 1 {name=l313 sig_type=std_logic lab=OUTB}
+C {devices/lab_pin.sym} 680 2400 0 0 {name=l314 sig_type=std_logic lab=YA}
 C {devices/lab_pin.sym} 720 2430 0 1 {name=l315 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 720 2400 0 1 {name=l316 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 2400 0 0 {name=DML1_2 model=nfet_g5v0d10v5 W=2 L=2 nf=1 mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 920 2370 0 1 {name=l317 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 880 2400 0 0 {name=l318 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 2400 0 0 {name=G4NB model=nfet_g5v0d10v5 W=2 L=0.5 nf=1 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 920 2370 0 1 {name=l317 sig_type=std_logic lab=OUTB}
+C {devices/lab_pin.sym} 880 2400 0 0 {name=l318 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 920 2430 0 1 {name=l319 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 920 2400 0 1 {name=l320 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1100 2400 0 0 {name=DML2_1 model=nfet_g5v0d10v5 W=2 L=0.5 nf=1 mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1120 2370 0 1 {name=l321 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1080 2400 0 0 {name=l322 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1120 2430 0 1 {name=l323 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1120 2400 0 1 {name=l324 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 100 2600 0 0 {name=DML2_2 model=nfet_g5v0d10v5 W=2 L=0.5 nf=1 mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 120 2570 0 1 {name=l325 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 80 2600 0 0 {name=l326 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 120 2630 0 1 {name=l327 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 120 2600 0 1 {name=l328 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 2600 0 0 {name=DML3_1 model=pfet_g5v0d10v5 W=2 L=0.5 nf=1 mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 320 2630 0 1 {name=l329 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 280 2600 0 0 {name=l330 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 320 2570 0 1 {name=l331 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 320 2600 0 1 {name=l332 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 500 2600 0 0 {name=DML3_2 model=pfet_g5v0d10v5 W=2 L=0.5 nf=1 mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 520 2630 0 1 {name=l333 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 480 2600 0 0 {name=l334 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 520 2570 0 1 {name=l335 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 520 2600 0 1 {name=l336 sig_type=std_logic lab=VDD}
-T {Written by reigm schematic from comparator.json, which reigm size sizing/comparator.toml wrote; do not edit.} 100 2750 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1100 2400 0 0 {name=G4PA model=pfet_g5v0d10v5 W=2 L=0.5 nf=1 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1120 2430 0 1 {name=l321 sig_type=std_logic lab=OUTB}
+C {devices/lab_pin.sym} 1080 2400 0 0 {name=l322 sig_type=std_logic lab=YA}
+C {devices/lab_pin.sym} 1120 2370 0 1 {name=l323 sig_type=std_logic lab=G4_X}
+C {devices/lab_pin.sym} 1120 2400 0 1 {name=l324 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 100 2600 0 0 {name=G4PB model=pfet_g5v0d10v5 W=2 L=0.5 nf=1 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 120 2630 0 1 {name=l325 sig_type=std_logic lab=G4_X}
+C {devices/lab_pin.sym} 80 2600 0 0 {name=l326 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 120 2570 0 1 {name=l327 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 120 2600 0 1 {name=l328 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 2600 0 0 {name=DM1_1 model=nfet_g5v0d10v5 W=2 L=1 nf=1 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 320 2570 0 1 {name=l329 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 280 2600 0 0 {name=l330 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 320 2630 0 1 {name=l331 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 320 2600 0 1 {name=l332 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 500 2600 0 0 {name=DM1_2 model=nfet_g5v0d10v5 W=2 L=1 nf=1 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 520 2570 0 1 {name=l333 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 480 2600 0 0 {name=l334 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 520 2630 0 1 {name=l335 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 520 2600 0 1 {name=l336 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 700 2600 0 0 {name=DML1_1 model=nfet_g5v0d10v5 W=2 L=2 nf=1 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 720 2570 0 1 {name=l337 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 680 2600 0 0 {name=l338 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 720 2630 0 1 {name=l339 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 720 2600 0 1 {name=l340 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 2600 0 0 {name=DML1_2 model=nfet_g5v0d10v5 W=2 L=2 nf=1 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 920 2570 0 1 {name=l341 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 880 2600 0 0 {name=l342 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 920 2630 0 1 {name=l343 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 920 2600 0 1 {name=l344 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1100 2600 0 0 {name=DML2_1 model=nfet_g5v0d10v5 W=2 L=0.5 nf=1 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1120 2570 0 1 {name=l345 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1080 2600 0 0 {name=l346 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1120 2630 0 1 {name=l347 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1120 2600 0 1 {name=l348 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 100 2800 0 0 {name=DML2_2 model=nfet_g5v0d10v5 W=2 L=0.5 nf=1 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 120 2770 0 1 {name=l349 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 80 2800 0 0 {name=l350 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 120 2830 0 1 {name=l351 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 120 2800 0 1 {name=l352 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 2800 0 0 {name=DML3_1 model=pfet_g5v0d10v5 W=2 L=0.5 nf=1 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 320 2830 0 1 {name=l353 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 280 2800 0 0 {name=l354 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 320 2770 0 1 {name=l355 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 320 2800 0 1 {name=l356 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 500 2800 0 0 {name=DML3_2 model=pfet_g5v0d10v5 W=2 L=0.5 nf=1 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 520 2830 0 1 {name=l357 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 480 2800 0 0 {name=l358 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 520 2770 0 1 {name=l359 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 520 2800 0 1 {name=l360 sig_type=std_logic lab=VDD}
+T {Written by reigm schematic from comparator.json, which reigm size sizing/comparator.toml wrote; do not edit.} 100 2950 0 0 0.3 0.3 {}

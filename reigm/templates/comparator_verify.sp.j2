@@ -24,21 +24,26 @@ vdiff vd 0 pwl(0 {{ '%.6g' % (center - span) }} {{ period + 1 }}n {{ '%.6g' % (c
 * the first conversion decides {{ span * 1e3 }} mV below the second's input, as in the decision run
 vdiff vd vfirst dc 0
 vbefore vfirst 0 pwl(0 -{{ span }} {{ period + 1 }}n -{{ span }} {{ period + 1.1 }}n 0)
-{% elif mode == "offset" %}
+{% else %}
 vdiff vd 0 dc 0
 {% endif %}
 binp inp 0 v={{ vcm }}+v(vd)/2
 binn inn 0 v={{ vcm }}-v(vd)/2
+{% if mode == "ac" %}
+* SW on and P1E off: the plates pass the taps, which carry the signal, to the
+* preamplifier's gates, and the output short is open as in a decision
+vinac inac 0 dc 0 ac 1
+eth th vcm inac 0 0.5
+etl tl vcm inac 0 -0.5
+{% else %}
 vth th 0 {{ vcm }}
 vtl tl 0 {{ vcm }}
+{% endif %}
 vsel sel 0 {{ vdd }}
 {% if mode == "ac" %}
-* P1 on and P1E off: the plates pass the input to the preamplifier's gates
-vinac inac 0 dc 0 ac 1
-evd vd 0 inac 0 1
-vp1 p1 0 {{ vdd }}
+vp1 p1 0 0
 vp1e p1e 0 0
-vsw sw 0 0
+vsw sw 0 {{ vdd }}
 vst strobe 0 0
 * each floating top plate held at its own output's level for the operating point,
 * as the offset storage leaves it, and open above a few hundred Hz
@@ -68,7 +73,7 @@ ac dec 40 1k 10G
 let gate = v(xdut.gp) - v(xdut.gn)
 let output = v(xdut.pa) - v(xdut.pb)
 let preamp = mag(output/gate)
-let divider = mag(gate/(v(inp) - v(inn)))
+let divider = mag(gate/(v(th) - v(tl)))
 meas ac preamp_gain find preamp at=1e6
 meas ac divider_gain find divider at=1e6
 let corner_level = preamp_gain/sqrt(2)

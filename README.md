@@ -54,7 +54,7 @@ The specification (signoff/stage.limits.toml) is a locked copy, and signoff comp
 | mdac_caps | MIM array of the MDAC, 32 half units of 62.5 fF in a 4 by 8 core with a dummy ring | doc/mdac_caps.md |
 | ref_ladder | res_xhigh_po ladder, eight segments between REFP and REFN with taps T1 to T7 | doc/ref_ladder.md |
 | ota | telescopic cascode OTA with split tail, replica bias and SC CMFB, sized by reigm from sizing/ota.toml | doc/ota.md |
-| comparator | switched-capacitor input with offset storage, resistively loaded preamplifier, StrongARM and SR latch, sized by reigm from sizing/comparator.toml | doc/comparator.md |
+| comparator | switched-capacitor input with offset storage, resistively loaded preamplifier with its outputs shorted until the taps are selected, StrongARM and SR latch, sized by reigm from sizing/comparator.toml | doc/comparator.md |
 | encoder | static CMOS, D2 = A, D1 = MAJ(B, C, D) and D0 = B xor C xor D from a mirror full adder, from xschem/encoder_cell.py | doc/encoder.md |
 | clock | the phases of one conversion from the rising edge of CLK: a sample timer and current-starved delay cells biased from VBN, from xschem/clock_cell.py | doc/clock.md |
 | stage | the cells above and every switch between them (input sampling, summing-node reset, feedback flip, DAC and output reset) with the DAC drivers, from xschem/stage_cell.py; schematic only so far | doc/stage.md |

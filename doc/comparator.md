@@ -1,6 +1,6 @@
 # Comparator
 
-The stage's four comparators A, B, C and D are one cell, the comparator that reigm sizes from sizing/comparator.toml. Each samples the input on its own pair of capacitors, stores its preamplifier's offset on them, moves their bottom plates to two ladder taps and lets a StrongARM latch decide on the strobe. An SR latch holds the decision until the next strobe. doc/reigm.md describes the circuit, how it is sized and how its predictions compare with ngspice. This page covers the cell as the stage uses it: ports, sizes, layout, the offset bench and its results.
+The stage's four comparators A, B, C and D are one cell, the comparator that reigm sizes from sizing/comparator.toml. Each samples the input on its own pair of capacitors, stores its preamplifier's offset on them, moves their bottom plates to two ladder taps and lets a StrongARM latch decide on the strobe. From the fall of P1E until the plates reach their taps the preamplifier's outputs are shorted, so every comparison starts from the same state. An SR latch holds the decision until the next strobe. doc/reigm.md describes the circuit, how it is sized and how its predictions compare with ngspice. This page covers the cell as the stage uses it: ports, sizes, layout, the offset bench and its results.
 
 sizing/comparator.json is the one source of the cell. The schematic (xschem/comparator.sch, by `reigm schematic`) and the layout generator (layout/comparator.tcl) both read it.
 
@@ -14,14 +14,14 @@ sizing/comparator.json is the one source of the cell. The schematic (xschem/comp
 | TH, TL | in | the two taps of the comparator's threshold |
 | SEL | in | comparator A's output; high puts the P plate on TH and the N plate on TL, low the other way |
 | P1 | in | sample phase, bottom plates on INP and INN |
-| P1E | in | offset storage, each top plate on its own side's preamplifier output; falls before P1 |
-| SW | in | plates to the taps that SEL picks |
+| P1E | in | offset storage, each top plate on its own side's preamplifier output; falls before P1 and starts the output short |
+| SW | in | plates to the taps that SEL picks, which ends the output short |
 | STROBE | in | LA for A, LBCD for B, C and D; low resets the latch |
 | OUT, OUTB | out | decision and its complement, OUT high when INP - INN is above TH - TL |
 
 | comparator | TH, TL | SEL | SW | STROBE | threshold |
 |---|---|---|---|---|---|
-| A | T4, T4 | VSS (either) | its own plate phase at 495 ns | LA | 0 |
+| A | T4, T4 | VDD | P1B, so its plates go to T4 as P1 falls | LA | 0 |
 | B | T5, T3 | A | SW | LBCD | sign(A) 0.25 V |
 | C | T6, T2 | A | SW | LBCD | sign(A) 0.5 V |
 | D | T7, T1 | A | SW | LBCD | sign(A) 0.75 V |
@@ -30,7 +30,7 @@ With SEL low the P plate goes to TL and the N plate to TH, so the same cell trip
 
 ## Sizes
 
-| devices | fingers of 2 um | L (um) | role |
+| devices | fingers (2 um unless given) | L (um) | role |
 |---|---|---|---|
 | M1A, M1B | 2 each | 1.0 | preamplifier input pair |
 | M5 | 2 | 4 | preamplifier tail, two mirror units |
@@ -42,27 +42,36 @@ With SEL low the P plate goes to TL and the N plate to TH, so the same cell trip
 | ML3A, ML3B | 2 each (PMOS) | 0.5 | latch cross-coupled PMOS |
 | ML5 | 2 | 2 | latch tail on STROBE |
 | MRXA, MRXB, MRDA, MRDB, MEQ | 1 each (PMOS) | 0.5 | latch precharge and reset switch |
-| SIP, SIN and the four tap gates | 1 each, NMOS and PMOS | 0.5 | input and tap transmission gates |
-| I0 to I6, G1 to G4 | 1 each | 0.5 | phase inverters, tap-select NANDs, latch buffers, SR latch NORs |
+| SIPN, SIPP, SINN, SINP | 1 of 0.42 um each, NMOS and PMOS | 0.5 | input transmission gates |
+| the four tap gates | 1 each, NMOS and PMOS | 0.5 | tap transmission gates |
+| MSHA, MSHH, MSHL, MSHB | 1 of 0.42 um each (PMOS) | 0.5 | preamplifier output short, in series from PA to PB, gates P1ES, SH, SL and P1ES |
+| I0 to I7, G1 to G4 | 1 each | 0.5 | phase inverters, tap-select NANDs, latch buffers, SR latch NORs, the short's P1ES |
 
 Each matched pair (M1, ML1, ML2, ML3) has a dummy finger at each end of its row, in the schematic too, with every terminal on its rail. At tt the cell draws 1.01 uA of tail current and about 0.53 uA more as latch and logic charge at 1 MS/s (reigm's prediction; the transient of `reigm verify` measured 5.8e-13 C a conversion), so four comparators take about 6.2 uA of the 7.7 uA budget (6.4 uA at ff).
 
-Two sizes are design choices of sizing/comparator.toml rather than reigm's search: the input capacitor (the search starts at 80 fF, its largest) and the latch input length (2 um). Both come from the offset study of the extracted cell under Layout; with the earlier 50 fF and L = 0.5 um the extracted cell missed cmp_offset_3sigma. reigm's model predicts no gain from the longer latch input (4.68 mV at tt with L = 2 um against 4.49 mV with 1 um, on the present tables, from its larger gate on the outputs and the PMOS pair's weight of 0.73, see doc/reigm.md), so its own search would not pick it.
+Three sizes are design choices of sizing/comparator.toml rather than reigm's search: the input capacitor (the search starts at 80 fF, its largest), the latch input length (2 um) and the input switch width (0.42 um, below). The first two come from the offset study of the extracted cell under Layout; with the earlier 50 fF and L = 0.5 um the extracted cell missed cmp_offset_3sigma. reigm's model predicts no gain from the longer latch input (4.68 mV at tt with L = 2 um against 4.49 mV with 1 um, on the present tables, from its larger gate on the outputs and the PMOS pair's weight of 0.73, see doc/reigm.md), so its own search would not pick it.
+
+## The window before SW
+
+In the stage, B, C and D learn their taps only once A has decided, so their bottom plates float from the fall of P1 until SW: 35.1, 41.6 and 28.5 ns with the extracted clock generator at typical, slow_hot_low and fast_cold_high. The input gates' charge injection moves the floating plates apart, most at D's threshold, where the two inputs sit 0.75 V apart and the NMOS and PMOS halves of each gate inject unequally. Left alone, the preamplifier follows that step far past its threshold and has not recovered when LBCD strobes. So the preamplifier's outputs are shorted from the fall of P1E until SW, by four series PMOS of 0.42 um: the outer two on P1ES, a copy of P1E that inverter I7 makes from P1EB, and the inner two on SH and SL, one of which rises with SW. The short takes its gates from the cell's own nets, so it adds no load to the stage's phases, and its release charge reaches both outputs through the on devices alike. At SW each of B, C and D starts from zero output and settles toward its own input alone until LBCD, 26.8, 30.6 and 22.5 ns later. A's plates go to T4 as P1 falls (its SW is P1B), so its short lasts only from the fall of P1E to the fall of P1.
+
+When SW lands the plates on their taps, each plate draws from its tap the charge that moves it from where the window left it. In trial runs of cmp_offset's bank D at typical, T7 - T1 settled after SW with a time constant of about 9 ns, not the 4 ns of a lone tap, because the kick spreads along the whole ladder, so part of it is still there at the strobe. D's own share is its differential injection, so the input gates are 0.42 um wide, the kit's least width, which cuts the injection about five times against the 2 um logic finger. By hand, at slow_hot_low and an input of 1.5 V, the two halves of such a gate conduct (68 + 16) uS per um x 0.42 um = 35 uS (the per-um figures of the stage's sampling gates, doc/stage.md, Switches), so a bottom plate of about 90 fF tracks the input with a time constant of about 2.6 ns, against a P1 of about 350 ns.
 
 ## Layout
 
-layout/comparator.tcl draws the cell from sizing/comparator.json with the kit's device generators, one instance per finger, and places every row about one vertical axis, so that side A (GP, PA, DA, XA, YA) is the mirror image of side B. The cell is 75.4 by 123.4 um. From the bottom up:
+layout/comparator.tcl draws the cell from sizing/comparator.json with the kit's device generators, one instance per finger, and places every row about one vertical axis, so that side A (GP, PA, DA, XA, YA) is the mirror image of side B. The cell is 75.4 by 134.0 um. From the bottom up:
 
 | rows | contents |
 |---|---|
 | logic | the phase inverters I0 to I4 and the tap-select NANDs G1 and G2, side B's groups the mirror of side A's |
 | input | CINP and CINN as one kit capacitor cell and its mirror image, the storage switches SRP and SRN beside the axis, and the pair row DM1_1 M1A_1 M1B_1 M1B_2 M1A_2 DM1_2 on the axis, with the tail M5 and the input and tap transmission gates 3 um out from the capacitors, so that their input and tap columns pass down beside the logic |
+| short | MSHA, MSHH, MSHL and MSHB in that order about the axis, gates toward the input row, and inverter I7 split about the axis (I7N over the VSS trunk on side A, I7P over the VDD trunk on side B); P1ES comes from I7 on a column each side, P1EB from the bridge under the input row, and SH and SL from the tap gates on side A and side B |
 | loads | RLA and RLB interleaved in one array of eight res_xhigh_po_0p69 bars, chain B being chain A turned half a turn |
 | latch | ML1 (DML1_1 ML1A_1 ML1B_1 ML1B_2 ML1A_2 DML1_2) with the two ML5 fingers at its ends, ML2 in the same order with I5N, I6N and the NOR NMOS, the precharge row (MRXA MRDA MEQ MRDB MRXB) with the inverter and NOR PMOS, and ML3 |
 
-Fingers right of the axis have drain and source swapped, so each row is its own mirror image, and each group's metal2 tracks are ordered so that a side A net and its side B net have the same neighbours. In the rows of M1 and ML1 the outputs face away from each other: each A finger has its PA (or DA) strip on its outer side and shares its TAIL (or LT) strip with the B finger beside it, and the PA and PB tracks have TAIL (pair row) or VSS (latch input gates) between them. PA, PB, DA, DB, XA and XB run in mirrored metal3 columns at equal distances from the axis, STROBE on the axis. A p+ tap ring closes around the whole cell on VSS, every PMOS group sits in its own n-well inside an n+ ring on VDD, and every NMOS group and the resistor array have their own p+ ring. The pins are metal3 on the cell's bottom and top edges. DRC and LVS are clean (87 devices and 14 ports match).
+Fingers right of the axis have drain and source swapped, so each row is its own mirror image, and each group's metal2 tracks are ordered so that a side A net and its side B net have the same neighbours. In the rows of M1 and ML1 the outputs face away from each other: each A finger has its PA (or DA) strip on its outer side and shares its TAIL (or LT) strip with the B finger beside it, and the PA and PB tracks have TAIL (pair row) or VSS (latch input gates) between them. PA, PB, DA, DB, XA and XB run in mirrored metal3 columns at equal distances from the axis, STROBE on the axis. A p+ tap ring closes around the whole cell on VSS, every PMOS group sits in its own n-well inside an n+ ring on VDD, and every NMOS group and the resistor array have their own p+ ring. The pins are metal3 on the cell's bottom and top edges. DRC and LVS are clean (93 devices and 14 ports match).
 
-The extraction puts 15.6 fF of wiring on PA and 15.0 fF on PB (0.86 fF of it between them), 11.7 fF on GP and GN and 21.6 and 22.0 fF on XA and XB. The routes of the preamplifier's outputs are still long, because the load bars end some 20 um from the pair and the latch rows sit above the loads; a floorplan whose loads end beside the pair would shorten them. The two halves still differ by up to 0.6 fF in the latch (XA against XB to VDD, to OUT and OUTB), and PA carries 0.4 fF more to VSS than PB because the pair row's PB track lies two tracks further from the fingers; the extracted trip points sit 2 to 5 mV above zero (Results).
+The extraction puts 17.7 fF of wiring on PA and 16.7 fF on PB (1.0 fF of it between them), 12.1 fF on GP and GN and 21.6 and 22.0 fF on XA and XB. The short's row adds no wiring to the phase pins (P1E 6.3 fF, SW 15.6 fF, as before it). The routes of the preamplifier's outputs are still long, because the load bars end some 20 um from the pair and the latch rows sit above the loads; a floorplan whose loads end beside the pair would shorten them. The two halves still differ by up to 0.6 fF in the latch (XA against XB to VDD, to OUT and OUTB), and PA carries 1.1 fF more to VSS than PB, part of it because the pair row's PB track lies two tracks further from the fingers and part because the short's row moved the load array away from the storage switches' bridges, and I7N's VSS strap lies over PA's bridge where I7P's VDD strap lies over PB's. SH crosses GP's plate line and SL crosses GN's (0.094 and 0.096 fF), and only one of them rises at SW, so B, C and D carry a small offset that changes sign with A.
 
 ### Offset study of the extracted cell
 
@@ -86,44 +95,35 @@ So on this cell the latch input pair leads the latch's offset and the PMOS pair 
 
 ## Offset bench
 
-benches/cmp_offset.sp finds the trip point by bisection in one ngspice process, 10 steps from plus and minus 60 mV (0.12 mV resolution), each step one conversion of 40 ns: P1E falls at 8 ns, P1 at 10 ns, the plates move at 11 ns, and the strobe follows. Until the clock generator exists, the strobe follows the plate move by the stage's planned delays scaled to two thirds, as at the fast corner (finding S4 of the design review): 6.7 ns for A and 16.7 ns for B, C and D. Each run decides twice:
+benches/cmp_offset.sp runs the comparators in the stage's timing. The extracted clock generator, on the stage's gate loads as in clock_phases and with an IBIAS diode of its own, is run first for two conversions, and the 50% points and 20 to 80% times of P1, P1B, P1E, LA, SW and LBCD in its second conversion become ramps of ideal sources that drive the comparators in a second run, with the clock stopped. The comparators' VBN comes from a two-finger IBIAS diode at the corner's ibias. Two banks run side by side:
 
-- case A: both taps on T4, strobe 6.7 ns after the plates, trip point about 0 (offset_a_mv);
-- case D: TH on T7 and TL on T1 with SEL high, as A's decision leaves them for an input near +0.75 V, strobe 16.7 ns after the plates, trip point about +0.75 V (offset_d_mv).
+| bank | cells | input | judged |
+|---|---|---|---|
+| A | comparator A on a ladder of its own | about 0 | A's trip point (offset_a_mv) |
+| D | A, B, C and D on one extracted ladder, wired as in the stage | about +0.75 V, so A is high and D has T7 and T1 | D's trip point (offset_d_mv) |
 
-The bench prints both, and offset_mv, the one of larger magnitude. The rows cmp_offset_3sigma (3 sigma of 30 samples at most 30 mV) and cmp_offset_samples (every sample within 30 mV) judge offset_mv, because signoff's statistic needs one value a sample. Judging the larger of the two holds the other to the same limits, and its sigma is at least either case's. The bench feeds VBN from a two-finger IBIAS diode at the corner's ibias, and puts the input and taps about the corner's vcm with the ladder's step of (vrefp - vrefn)/8.
+So B, C and D float from the fall of P1 until SW for the clock generator's own window at each corner, LBCD follows SW by its own delay, and the taps carry the kicks of the other comparators' plates. Both trip points are found by bisection over successive conversions at 1 MS/s in one transient: a warm-up conversion, then six steps from plus and minus 48 mV (0.75 mV resolution). Each bank's input offset is a voltage on a 1 pF node that an ideal current moves by the next step in a window 800 ns after each CLK edge, down when the judged comparator decided high, so every decision follows a conversion before it. A trip point beyond the range prints as the range's bound, 48 mV. The bench prints window_ns (P1 falls to SW rises) and strobe_ns (SW rises to LBCD rises), both trip points, and offset_mv, the one of larger magnitude. The rows cmp_offset_3sigma (3 sigma of 30 samples at most 30 mV) and cmp_offset_samples (every sample within 30 mV) judge offset_mv, because signoff's statistic needs one value a sample. Judging the larger of the two holds the other to the same limits, and its sigma is at least either case's.
 
-The short P1E of the bench (8 ns against 485 ns in the stage) is long enough here, because every bisection step starts from the operating point with P1E closed.
+The runs use trtol=1. With ngspice's default truncation error, D's trip point moved by up to 12 mV between maximum steps of 0.25 and 2 ns in trial runs, where trtol=1 at 2 and 10 ns stayed within 1.5 mV of a 0.1 ns run. tests/test_cmp_offset.py holds the measurement on stand-in cells with placed edges and trip points.
 
 ## Results
 
-The figures below come from these runs: reigm's predictions in sizing/comparator.json; `reigm verify sizing/comparator.json xschem/comparator.sch --corner tt ss ff --samples 30` (schematic decision time, and the schematic Monte Carlo at tt with seeds 1 to 30 on reigm's cut of the kit library); reigm's decision run on build/extracted/comparator.spice (the `--extracted` option of the same command); and `signoff sim signoff/stage.toml cmp_offset --samples 30 --corner slow_hot_low,typical,fast_cold_high`, with and without `--schematic` (signoff's seeds and models, 30 samples at each corner).
+The offset rows come from the sign-off bench on the extracted cell, in the stage's timing: `signoff run signoff/stage.toml` on the working tree of this document's commit (30 fixed-seed samples at typical, the only corner at which signoff runs the Monte Carlo rows) and `signoff sim signoff/stage.toml cmp_offset --samples 0` at the three corners without mismatch.
 
-| figure | corner | reigm | schematic | extracted |
+| corner | window (ns) | SW to LBCD (ns) | A (mV) | D (mV) |
 |---|---|---|---|---|
-| offset sigma, A (mV) | typical | 4.68 | 4.92 (reigm verify), 5.43 (signoff sim) | 5.83 |
-| | slow_hot_low | 5.60 | 5.75 | 6.84 |
-| | fast_cold_high | 3.70 | 5.12 | 5.09 |
-| decision time, 1 mV above the trip point (ns) | tt | 1.64 | 1.85 | 3.13 |
-| | ss | 2.38 | 2.66 | 4.62 |
-| | ff | 1.18 | 1.11 | 2.03 |
-| trip point of the decision run (mV) | tt | 0 | | +4.39 |
-| | ss | 0 | | +5.10 |
-| | ff | 0 | | +4.75 |
+| typical | 34.9 | 26.8 | +2.25 | +8.25 |
+| slow_hot_low | 41.6 | 30.6 | +2.25 | +11.25 |
+| fast_cold_high | 28.4 | 22.4 | +2.25 | +8.25 |
 
-reigm predicts the A case, whose plate-to-strobe delay sets the sizing, and leaves the layout's wiring out. The two schematic Monte Carlos of case A at typical use different netlists. reigm verify simulates xschem's simulation netlist, whose devices carry their junction areas and perimeters (ad, as, pd, ps), while signoff's schematic runs use build/netlist/comparator.spice, written for LVS, which has none, so signoff's schematic figures have no junction capacitance (the extracted ones do). Both now read the kit's ngspice start-up file (ngbehavior hsa), so seed N draws the same mismatch in either. We ran reigm's one-conversion bisection (comparator_verify.trip_point, tt_mm, seeds 1 to 30) on both netlists and compared it with `signoff sim signoff/stage.toml cmp_offset --schematic --corner typical --samples 30`. On the LVS netlist every sample's trip point equals signoff's offset_a_mv to 0.05 uV, with a sigma of 5.43 mV. On the simulation netlist the same draws give 4.92 mV, so the junction capacitance takes 9% off the sigma (sample by sample the two differ by up to 1.6 mV, +0.31 mV in the mean). The earlier 3.71 mV came from reigm's runs without the start-up file, whose draws were others. The decision run decides in the second of two conversions, after a first one 60 mV below, and finds its trip point the same way; on the extracted cell at ss that trip point lies 1.2 mV above the one found from the operating point, because the latch's tail node floats up slowly in reset. The extracted decision times stay within the 5 ns from strobe to OUT; the latch outputs carry 21.6 and 22.0 fF of wiring, which the prediction leaves out.
+| 30 samples at typical | mean (mV) | sigma (mV) | 3-sigma bound (mV) | worst (mV) |
+|---|---|---|---|---|
+| A | +2.95 | 3.12 | +12.3 | +9.75 |
+| D | +7.05 | 4.19 | +19.6 | +15.75 |
+| offset_mv | +7.80 | 3.61 | +18.6 | +15.75 |
 
-Each case from 30 samples at each corner (`signoff sim`; mean and sigma of the printed values, 3-sigma bound the mean plus or minus three sigma, whichever is larger in magnitude, and worst sample the one of largest magnitude):
+Both rows hold: cmp_offset_3sigma at 18.6 mV and cmp_offset_samples at 15.75 mV, against 30 mV. The bisection resolves 0.75 mV, so the trip points above are odd multiples of 0.75 mV. D sits 6 to 9 mV above A. What is left of the ladder's kick at LBCD and the asymmetric release of the short (SH on side A, SL on side B, with SEL high only SH rises) take part in it, and we have not split it between them. In the stage the same comparators give the transitions of stage_ramp (doc/stage.md, Results).
 
-| netlist | corner | A mean (mV) | A sigma | A 3-sigma bound | A worst | D mean (mV) | D sigma | D 3-sigma bound | D worst | offset_mv 3-sigma bound | offset_mv worst |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| schematic | typical | -1.65 | 5.43 | -18.0 | +13.9 | -0.86 | 3.81 | -12.3 | +10.4 | -18.0 | +13.9 |
-| schematic | slow_hot_low | -1.66 | 5.75 | -18.9 | +14.7 | +0.53 | 3.77 | +11.8 | +11.7 | -19.1 | +14.7 |
-| schematic | fast_cold_high | -1.59 | 5.12 | -16.9 | +13.3 | -1.11 | 3.49 | -11.6 | +9.0 | -17.0 | +13.3 |
-| extracted | typical | +2.69 | 5.83 | +20.2 | +14.6 | -0.33 | 3.07 | -9.5 | +5.9 | +20.5 | +14.6 |
-| extracted | slow_hot_low | +4.55 | 6.84 | +25.1 | +18.7 | +3.43 | 3.30 | +13.3 | +10.1 | +25.0 | +18.7 |
-| extracted | fast_cold_high | +3.14 | 5.09 | +18.4 | +13.7 | -1.71 | 2.77 | -10.0 | -5.9 | +20.2 | +13.7 |
+One sample takes about 33 s on one core alone, 8 s of it for the clock generator's run.
 
-Both rows hold at every corner on the extracted cell: cmp_offset_3sigma at 25.0 mV at most (slow_hot_low, 30 allowed), cmp_offset_samples at 18.7 mV at most. signoff's run judges the Monte Carlo rows at typical only; the other two corners come from `signoff sim` as above. The extracted offset sigma of A is now within 1.1 mV of the schematic's (signoff sim) at every corner, against 3.0 to 5.4 mV more with the first layout. The mean of A on the extracted cell, +2.7 to +4.6 mV, is the drawn cell's systematic offset (the asymmetries listed under Layout take part in it; we have not split it among them), and it uses up to 4.6 mV of the 30 mV.
-
-One cmp_offset sample (both cases, 20 transients) takes about 5.5 s on the extracted netlist: the 90 samples above ran in 249 s on two jobs. In the sign-off run of .ci/run on a clean clone (two cores, 1123 s in all), the 30 samples at typical took 4.7 to 7.7 s each, 5.0 s the median, read from the times at which each sample's deck and log were written; that run put cmp_offset_3sigma at 20.5 mV and cmp_offset_samples at 14.6 mV. Both are within the 15 s a sample that the CI budget allows.
+reigm's own figures for this cell (doc/reigm.md) are those of its one-conversion runs, whose strobe follows the tap move by the plate-to-strobe delay of sizing/comparator.toml (6.7 ns). There SH alone releases the short 6.7 ns before the strobe, and the schematic's trip point without mismatch is 28.2 mV, where A in the stage's own timing (LA 12 to 18 ns after the fall of P1) sits at +2.25 mV. signoff/pending lists that, and the preamplifier time constants, which ngspice's .ac now puts 17 to 22% above reigm's prediction, as misses of reigm's agreement.

@@ -70,10 +70,11 @@ On the schematic the clock generator is quicker than when extracted, because its
 | sampling_switch | three copies of the array, each P side sampled from a full reference step at the lowest, middle and highest input | tau_ns (the sampling_tau row) |
 | stage_op | four conversions at +0.3 and -0.3 V (both signs of A), the last two judged | supply_ua, the sum of what each of VDD, REFP, REFN, VCM and the IBIAS source delivers on average over the judged conversions, a source that receives current counting zero (supply_current); ocm_v, (OUTP + OUTN)/2 2 ns before P2 falls, the judged conversion furthest from 1.65 V (output_cm); the per-source currents, and ocm and residue of each judged conversion |
 | stage_residue | a first conversion that is not judged, then sixteen, two in each code bin, at least 50 mV inside each comparator threshold; the four of the outer bins (-0.98, -0.80, +0.80, +0.98 V) have a CLK period of 5.5 us, so their P2 lasts about 5 us | gain, the bin slope furthest from 8 (residue_gain); settle_pct, the residue when a normal P2 would end less the residue at the end of the long P2, in percent of the 2 V full scale, the signed one of largest magnitude (settling); the input, code and residue of every conversion and each bin's slope |
+| stage_ramp | a first conversion that is not judged, then five for each of the seven code transitions in turn, whose input is the transition's nominal threshold plus an offset that the held code moves by 32, 16, 8, 4 and 2 mV late in each P2 (down when the code is at or above the transition), so each transition is found within 2 mV; a transition that ends at the edge of its +-64 mV range prints as 64 mV | threshold_mv, the signed transition error of largest magnitude (cmp_offset_samples_stage, 30 mV at most); transition_lsb, the same in LSB of 250 mV (transitions, a stretch row); each transition's error, and the input and code of every conversion |
 
 The summing nodes and the CMFB node have no DC path, so both stage benches first find an operating point and then start them at its VCMI and VBREF (.ic, set with alterparam). The clock generator's delay cells need a tight truncation error. With ngspice's default, steps of up to 2 ns removed the gap from LBCD to P2 in the clock generator's own bench, and steps of up to 1 ns gave wrong codes in the stage, so the stage benches run with `trtol=1` and steps of at most 2 ns. In probe runs of four conversions on the first drawing of the stage this gave the same codes and residues within 0.5 mV as steps of 0.25 ns, and ocm_v within 2.5 mV. KLU cuts a run by about a third.
 
-An outer-bin conversion is a normal one until its P2 would end, since nothing before that knows the period. Its residue at that time counts for the gain of its bin and is compared with the final value for settling. The edge inputs are 50 mV inside the comparator thresholds: with -0.78 V, D decided wrongly at slow_hot_low on the first drawing of the schematic (code 1, residue -1.24 V), a threshold error of more than 30 mV. The transition bench (stretch row transitions, not built yet) is where such errors will be measured.
+An outer-bin conversion is a normal one until its P2 would end, since nothing before that knows the period. Its residue at that time counts for the gain of its bin and is compared with the final value for settling. The edge inputs are 50 mV inside the comparator thresholds, so a threshold error of up to 50 mV cannot move a conversion of this bench into another bin. stage_ramp measures the thresholds themselves.
 
 ## Current
 
@@ -93,19 +94,33 @@ REFN receives what REFP delivers less the DAC's net charge, so it counts zero. T
 
 ## Results
 
-The figures are from the sign-off run of a clean CI run (`.ci/run` on commit 18341b1, on two cores), where the stage has no layout yet and each of its rows is judged on its schematic. sampling_tau is on the extracted array.
+The figures are from a sign-off run (`signoff run signoff/stage.toml`) of the working tree of this document's commit, where the stage has no layout yet and each of its rows is judged on its schematic. sampling_tau is on the extracted array.
 
 | row | limit | typical | slow_hot_low | fast_cold_high |
 |---|---|---|---|---|
-| supply_current (uA) | 40 | 30.4 | 29.5 | 31.5 |
-| output_cm (V) | 1.60 to 1.70 | 1.6482 | 1.6470 | 1.6477 |
+| supply_current (uA) | 40 | 30.5 | 29.5 | 31.6 |
+| output_cm (V) | 1.60 to 1.70 | 1.6474 | 1.6471 | 1.6481 |
 | residue_gain | 7.92 to 8.08 | 7.984 | 7.964 | 7.987 |
-| settling (% of full scale) | -0.2 to 0.2 | 0.0008 | -0.0024 | 0.0001 |
+| settling (% of full scale) | -0.2 to 0.2 | -0.0008 | -0.0023 | -0.0001 |
 | sampling_tau (ns) | 40 | 1.45 | 2.26 | 1.14 |
 
-The systematic part of the output common mode is under 3 mV at every corner, with the OTA's CMFB switches and the summing-node reset at 0.42 um and the capacitor on VCMI (OTA, Systematic output common mode). Before those changes the same bench gave 1.646, 1.637 and 1.654 V, two terms of about 20 mV and opposite sign that cancelled by chance. In the same run the OTA alone (ota_ocm, extracted) settled at 1.6501, 1.6487 and 1.6534 V, and over its 30 mismatch samples at typical at a mean of 1.6499 V with a sigma of 9.3 mV (1.635 to 1.675 V).
+The systematic part of the output common mode is under 3 mV at every corner in stage_op's two judged conversions, whose residues are about +0.6 and -0.6 V, with the OTA's CMFB switches and the summing-node reset at 0.42 um and the capacitor on VCMI (OTA, Systematic output common mode). In the same run the OTA alone (ota_ocm, extracted) settled at 1.6501, 1.6487 and 1.6534 V, and over its 30 mismatch samples at typical at a mean of 1.6499 V with a sigma of 9.3 mV (1.635 to 1.675 V).
 
-The gain is 0.2 to 0.45% under 8. Most of it is the OTA's finite loop gain: 1/(beta A) is 0.17% with beta = 0.118 and 74 dB. At typical and fast_cold_high the eight bins agree within 0.002. At slow_hot_low the outer bins differ from the middle ones (bin 0 7.964, bin 7 7.990, bins 1 to 6 7.979 to 7.980). Bin 0 holds the run's most negative residue (-0.835 V at -0.98 V), so the OTA's outputs swing furthest there at 3.0 V, but we have not separated that from the other terms of the outer bins. Settling leaves under 0.003% on the schematic, where P2 lasts about 750 ns. The planted fault cmfb_quarter_width (the OTA's sense device at a quarter width) moved ocm_v to 1.79 to 1.90 V and was caught at output_cm on the schematic.
+The gain is 0.2 to 0.45% under 8. Most of it is the OTA's finite loop gain: 1/(beta A) is 0.17% with beta = 0.118 and 74 dB. At slow_hot_low the outer bins differ from the middle ones, and we have not separated that from the other terms of the outer bins. Settling leaves under 0.003% on the schematic, where P2 lasts about 750 ns. The planted fault cmfb_quarter_width (the OTA's sense device at a quarter width) moves ocm_v to 1.79 to 1.90 V and is caught at output_cm on the schematic.
+
+### Transitions
+
+stage_ramp, run on its own at the three corners (`signoff sim signoff/stage.toml stage_ramp --schematic`, the bench as committed), puts the seven transitions at these errors (mV, within 4 mV):
+
+| transition (comparator) | -0.75 (D) | -0.5 (C) | -0.25 (B) | 0 (A) | +0.25 (B) | +0.5 (C) | +0.75 (D) | threshold_mv |
+|---|---|---|---|---|---|---|---|---|
+| typical | -12 | -4 | +4 | +20 | +4 | +4 | +12 | +20 |
+| slow_hot_low | -12 | -4 | +4 | +20 | -4 | +4 | +12 | +20 |
+| fast_cold_high | -64 | -64 | -64 | -64 | +4 | +4 | +20 | -64 |
+
+At typical and slow_hot_low every transition lies within the 30 mV of cmp_offset_samples_stage. A's transition is the largest. On the schematic the clock generator strobes A only about 7 ns after the fall of P1, where its output short opens, and SH alone opens it, so the release lands unequally on PA and PB. The extracted clock generator gives A 12 to 18 ns (clock_phases), where cmp_offset finds A at +2.25 mV.
+
+At fast_cold_high A decided high in every conversion from the second to the sixteenth, inputs of -0.81 to -0.06 V among them, and the first four transitions ran to their bound. In a sign-off run of a draft of the bench with five steps, the same happened at typical (A low from the fourteenth conversion on, transitions 4 to 7 at +64 mV), while slow_hot_low gave -14, -2, +2, +18, -2, +2 and +14 mV. We have not yet told whether this is a state of the circuit or a false solution of the simulation, like the one in which comparator B's outputs and tail sat at about -0.8 V in a run before the output short existed. The row is listed in signoff/pending with these figures.
 
 ## Run time
 
@@ -116,4 +131,4 @@ One conversion on its own (stage_op cut to one conversion, with its operating po
 | stage_op, four conversions | 97 | 76 | 76 |
 | stage_residue, seventeen conversions, four of them with a 5.5 us period | 310 | 274 | 306 |
 
-These are from the sign-off run of the same clean CI run, two runs at a time on two cores: 1139 s in all against the 12 minutes that the plan gives the stage benches. The spec group went from 234 to 289 s before the stage to 790 s, the faults group to 221 s (cmfb_quarter_width reruns stage_op at the three corners), and the whole CI run from 914 to 1610 s. stage_residue cannot lose a conversion without losing a code bin or a settling edge, so the plan's figure is listed in signoff/pending as missed.
+These are from the sign-off run of the same clean CI run, two runs at a time on two cores: 1139 s in all against the 12 minutes that the plan gives the stage benches. The spec group went from 234 to 289 s before the stage to 790 s, the faults group to 221 s (cmfb_quarter_width reruns stage_op at the three corners), and the whole CI run from 914 to 1610 s. stage_residue cannot lose a conversion without losing a code bin or a settling edge, so the plan's figure is listed in signoff/pending as missed. stage_ramp adds 29 conversions at each corner. Its run at typical in the transitions table above took 816 s, three runs at a time on a machine that ran other simulations too, about 28 s a conversion.
