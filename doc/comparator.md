@@ -47,7 +47,7 @@ With SEL low the P plate goes to TL and the N plate to TH, so the same cell trip
 | MSHA, MSHH, MSHL, MSHB | 1 of 0.42 um each (PMOS) | 0.5 | preamplifier output short, in series from PA to PB, gates P1ES, SH, SL and P1ES |
 | I0 to I7, G1 to G4 | 1 each | 0.5 | phase inverters, tap-select NANDs, latch buffers, SR latch NORs, the short's P1ES |
 
-Each matched pair (M1, ML1, ML2, ML3) has a dummy finger at each end of its row, in the schematic too, with every terminal on its rail. At tt the cell draws 1.01 uA of tail current and about 0.53 uA more as latch and logic charge at 1 MS/s (reigm's prediction; the transient of `reigm verify` measured 5.8e-13 C a conversion), so four comparators take about 6.2 uA of the 7.7 uA budget (6.4 uA at ff).
+Each matched pair (M1, ML1, ML2, ML3) has a dummy finger at each end of its row, in the schematic too, with every terminal on its rail. At tt the schematic cell draws 1.01 uA of tail current and about 0.53 uA more as latch and logic charge at 1 MS/s (reigm's prediction; the transient of `reigm verify` measured 5.8e-13 C a conversion), so four schematic comparators take about 6.2 uA of the 7.7 uA budget (6.4 uA at ff). These are reigm's figures for the schematic cell. The extracted cell draws more, from the charge of its wiring and of its phase inputs, and four extracted comparators are over the 7.7 uA budget.
 
 Three sizes are design choices of sizing/comparator.toml rather than reigm's search: the input capacitor (the search starts at 80 fF, its largest), the latch input length (2 um) and the input switch width (0.42 um, below). The first two come from the offset study of the extracted cell under Layout; with the earlier 50 fF and L = 0.5 um the extracted cell missed cmp_offset_3sigma. reigm's model predicts no gain from the longer latch input (4.68 mV at tt with L = 2 um against 4.49 mV with 1 um, on the present tables, from its larger gate on the outputs and the PMOS pair's weight of 0.73, see doc/reigm.md), so its own search would not pick it.
 

@@ -104,7 +104,7 @@ The figures are from a sign-off run (`signoff run signoff/stage.toml`) of the wo
 | settling (% of full scale) | -0.2 to 0.2 | -0.0008 | -0.0023 | -0.0001 |
 | sampling_tau (ns) | 40 | 1.45 | 2.26 | 1.14 |
 
-The systematic part of the output common mode is under 3 mV at every corner in stage_op's two judged conversions, whose residues are about +0.6 and -0.6 V, with the OTA's CMFB switches and the summing-node reset at 0.42 um and the capacitor on VCMI (OTA, Systematic output common mode). In the same run the OTA alone (ota_ocm, extracted) settled at 1.6501, 1.6487 and 1.6534 V, and over its 30 mismatch samples at typical at a mean of 1.6499 V with a sigma of 9.3 mV (1.635 to 1.675 V).
+The systematic part of the output common mode is under 3 mV at every corner in stage_op's two judged conversions, whose residues are about +0.6 and -0.6 V. It holds at those residues only, because the common mode moves with the residue, and by more toward the ends of the range. These figures come with the OTA's CMFB switches and the summing-node reset at 0.42 um and the capacitor on VCMI (OTA, Systematic output common mode). In the same run the OTA alone (ota_ocm, extracted) settled at 1.6501, 1.6487 and 1.6534 V, and over its 30 mismatch samples at typical at a mean of 1.6499 V with a sigma of 9.3 mV (1.635 to 1.675 V).
 
 The gain is 0.2 to 0.45% under 8. Most of it is the OTA's finite loop gain: 1/(beta A) is 0.17% with beta = 0.118 and 74 dB. At slow_hot_low the outer bins differ from the middle ones, and we have not separated that from the other terms of the outer bins. Settling leaves under 0.003% on the schematic, where P2 lasts about 750 ns. The planted fault cmfb_quarter_width (the OTA's sense device at a quarter width) moves ocm_v to 1.79 to 1.90 V and is caught at output_cm on the schematic.
 
